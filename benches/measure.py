@@ -1,0 +1,431 @@
+#!/usr/bin/env python3
+"""Figures of the Baivolt benches, computed from the tables that each deck writes with wrdata.
+
+Run as the post step of a bench, in the run's folder: `python3 benches/measure.py BENCH`.
+It prints `name = number` lines only for a circuit that passed its started-state check, and
+exits non-zero, with the reason on stderr, for a missing or garbled table or a circuit that is
+off or stuck.
+"""
+
+import cmath
+import math
+import os
+import sys
+
+# Started-state windows, shared by every bench.  A circuit outside any of them is off, stuck or
+# still starting, and gives no figure.
+WINDOWS = {
+    "vreg": (0.70, 1.05),
+    "vbn": (0.25, 0.65),
+    "vout": (0.20, 0.40),
+}
+
+# A start-up kick is at its off level when its gate sits within this of the level that turns
+# the kick device off: VREG for the generator's PMOS kick, VSS for the pre-regulator's NMOS kick.
+KICK_OFF_V = 0.05
+
+SETTLE_BAND = 0.01    # start-up: within 1 % of the final value
+FLAT_WINDOW_S = 5e-3  # start-up: the last 5 ms must be flat ...
+FLAT_BAND = 0.002     # ... within 0.2 % of the final value
+
+
+class BenchError(Exception):
+    """A table that is missing or garbled, or a circuit in a wrong state."""
+
+
+# Tables
+
+def read_table(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames into {name: [floats]}."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data rows")
+    names = complex_names(lines[0], path)
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise BenchError(f"{path}:{number}: {len(row)} fields, header has {len(names)}")
+        for name, field in zip(names, row):
+            try:
+                value = float(field)
+            except ValueError:
+                raise BenchError(f"{path}:{number}: '{field}' is not a number") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{path}:{number}: {name} is {field}")
+            columns[name].append(value)
+    return columns
+
+
+def complex_names(header, path):
+    """Column names; wrdata writes a complex vector as two columns of one name (real, imaginary)."""
+    names = []
+    index = 0
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            names += [name + "_re", name + "_im"]
+            index += 2
+        else:
+            names.append(name)
+            index += 1
+    if len(set(names)) != len(names):
+        raise BenchError(f"{path}: repeated column names {header}")
+    return names
+
+
+def column(table, name, path="table"):
+    if name not in table:
+        raise BenchError(f"{path}: no column {name}")
+    return table[name]
+
+
+# Started state
+
+def check_started(state):
+    """Return the list of reasons why a state (a dict of node voltages) is not a started one."""
+    faults = []
+    for name, (low, high) in WINDOWS.items():
+        if name not in state:
+            faults.append(f"{name} not recorded")
+        elif not low <= state[name] <= high:
+            faults.append(f"{name} = {state[name]:.4f} V outside {low} to {high} V")
+    if "kick_igen" not in state or "vreg" not in state:
+        faults.append("generator kick not recorded")
+    elif state["vreg"] - state["kick_igen"] > KICK_OFF_V:
+        faults.append(f"generator kick on: gate {state['kick_igen']:.4f} V, VREG {state['vreg']:.4f} V")
+    if "kick_preg" not in state:
+        faults.append("pre-regulator kick not recorded")
+    elif state["kick_preg"] > KICK_OFF_V:
+        faults.append(f"pre-regulator kick on: gate {state['kick_preg']:.4f} V")
+    return faults
+
+
+def require_started(state, where):
+    faults = check_started(state)
+    if faults:
+        raise BenchError(f"{where}: not a started circuit: " + "; ".join(faults))
+
+
+# Started-state nodes, by the end of their hierarchical name: the same table serves the
+# closed circuit (xdut.xo.vreg) and the open one (vreg, a port there).
+STATE_NODES = {
+    "vreg": "vreg",
+    "vbn": "vbn",
+    "vout": "vout",
+    "kick_igen": "xsui.kick",
+    "kick_preg": "xsup.kick",
+}
+
+
+def node_column(table, tail, path):
+    """The one column v(...) whose node path is tail or ends in .tail."""
+    matches = []
+    for name in table:
+        if name.startswith("v(") and name.endswith(")"):
+            node = name[2:-1]
+            if node == tail or node.endswith("." + tail):
+                matches.append(name)
+    if len(matches) != 1:
+        raise BenchError(f"{path}: {len(matches)} columns for node {tail}, expected one")
+    return table[matches[0]]
+
+
+def rows_as_states(table, path):
+    """Each row of a table as a state dict, for benches that check every point."""
+    columns = {role: node_column(table, tail, path) for role, tail in STATE_NODES.items()}
+    count = len(columns["vreg"])
+    return [{role: values[index] for role, values in columns.items()} for index in range(count)]
+
+
+def last_state(table, path):
+    return rows_as_states(table, path)[-1]
+
+
+# Measurements
+
+def window_mean(times, values, start, stop):
+    """Trapezoidal mean of values over start..stop (a transient's non-uniform steps)."""
+    area = 0.0
+    span = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        width = times[index] - times[index - 1]
+        low = values[index - 1] + (values[index] - values[index - 1]) * (left - times[index - 1]) / width
+        high = values[index - 1] + (values[index] - values[index - 1]) * (right - times[index - 1]) / width
+        area += 0.5 * (low + high) * (right - left)
+        span += right - left
+    if span <= 0.0 or span < 0.999 * (stop - start):
+        raise BenchError(f"window {start:g} to {stop:g} s not covered by the table")
+    return area / span
+
+
+def settle_time(times, values, band=SETTLE_BAND, flat_window=FLAT_WINDOW_S, flat_band=FLAT_BAND):
+    """Last exit from +-band of the final value; the last flat_window must be flat."""
+    if len(times) < 3 or times[-1] - times[0] <= flat_window:
+        raise BenchError("run too short for a settling time")
+    final = values[-1]
+    if final == 0.0:
+        raise BenchError("final value is zero")
+    tail = [value for time, value in zip(times, values) if time >= times[-1] - flat_window]
+    spread = max(tail) - min(tail)
+    if spread > flat_band * abs(final):
+        raise BenchError(f"last {flat_window * 1e3:g} ms not flat: {spread * 1e3:.3f} mV of change")
+    limit = band * abs(final)
+    settled = times[0]
+    for index in range(1, len(times)):
+        if abs(values[index - 1] - final) > limit >= abs(values[index] - final):
+            # crossing into the band: interpolate the exit of the earlier point
+            before, after = abs(values[index - 1] - final), abs(values[index] - final)
+            fraction = (before - limit) / (before - after)
+            settled = times[index - 1] + fraction * (times[index] - times[index - 1])
+    return settled
+
+
+def box_tc_ppm(temperatures, values):
+    """Box-method temperature coefficient in ppm/C: (max - min) / (mean * temperature span)."""
+    if len(temperatures) != len(values) or len(values) < 2:
+        raise BenchError("temperature sweep needs two points or more")
+    span = max(temperatures) - min(temperatures)
+    if span <= 0.0:
+        raise BenchError("temperature sweep has no span")
+    mean = sum(values) / len(values)
+    return (max(values) - min(values)) / (abs(mean) * span) * 1e6
+
+
+def interpolate_log(frequencies, values, frequency):
+    """Value at a frequency, linear in log(frequency); values may be complex."""
+    for index in range(1, len(frequencies)):
+        low, high = frequencies[index - 1], frequencies[index]
+        if low <= frequency <= high:
+            if high == low:
+                return values[index]
+            fraction = (math.log(frequency) - math.log(low)) / (math.log(high) - math.log(low))
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    raise BenchError(f"{frequency:g} Hz outside the sweep")
+
+
+def rejection_db(frequencies, output, supply, frequency):
+    """Supply rejection in dB at a frequency, from complex output and supply-pin phasors."""
+    ratios = []
+    for out, pin in zip(output, supply):
+        if abs(pin) == 0.0:
+            raise BenchError("supply pin phasor is zero")
+        ratios.append(20.0 * math.log10(max(abs(out / pin), 1e-30)))
+    return -interpolate_log(frequencies, ratios, frequency)
+
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Loop gain from Tian's double injection at a break from driver D to sense node S.
+
+    Run 1 injects a series unit voltage (V(S) = V(D) + 1), run 2 a unit current into S.
+    v is V(S) and i the current from D towards S through the series source, in each run.
+    The result is T with the characteristic 1 + T: positive at low frequency for negative feedback.
+    """
+    denominator = 2.0 * (v1 * i2 - i1 * v2) + v1 - i2
+    if denominator == 0:
+        raise BenchError("degenerate injection data")
+    return -1.0 / (1.0 - 1.0 / denominator)
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin (deg) and unity-gain frequency (Hz) of a loop gain T(f).
+
+    The first crossing of |T| = 1 from above is taken; a loop whose gain never crosses unity
+    in the sweep, or whose low-frequency gain is below one, gives an error.
+    """
+    magnitudes = [abs(gain) for gain in gains]
+    if magnitudes[0] <= 1.0:
+        raise BenchError(f"loop gain {magnitudes[0]:.3g} at {frequencies[0]:g} Hz: no loop")
+    if gains[0].real <= 0.0:
+        raise BenchError("loop gain is negative at low frequency: positive feedback")
+    # unwrap the phase from the low-frequency end
+    phases = [math.degrees(cmath.phase(gains[0]))]
+    for gain in gains[1:]:
+        step = math.degrees(cmath.phase(gain)) - phases[-1]
+        step -= 360.0 * round(step / 360.0)
+        phases.append(phases[-1] + step)
+    for index in range(1, len(gains)):
+        if magnitudes[index - 1] > 1.0 >= magnitudes[index]:
+            low, high = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
+            fraction = low / (low - high)
+            log_f = math.log(frequencies[index - 1]) + fraction * (
+                math.log(frequencies[index]) - math.log(frequencies[index - 1]))
+            phase = phases[index - 1] + fraction * (phases[index] - phases[index - 1])
+            return 180.0 + phase, math.exp(log_f)
+    raise BenchError("loop gain does not cross unity in the sweep")
+
+
+# Benches
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def complex_column(table, name, path):
+    return [complex(re, im) for re, im in zip(column(table, f"{name}_re", path),
+                                               column(table, f"{name}_im", path))]
+
+
+def complex_node(table, tail, path):
+    """A complex node voltage v(...) found by the end of its node path, as for node_column."""
+    matches = [name[:-3] for name in table if name.endswith(")_re") and name.startswith("v(")
+               and (name[2:-4] == tail or name[2:-4].endswith("." + tail))]
+    if len(matches) != 1:
+        raise BenchError(f"{path}: {len(matches)} complex columns for node {tail}, expected one")
+    return complex_column(table, matches[0], path)
+
+
+def bench_op():
+    path = "op.dat"
+    table = read_table(path)
+    state = last_state(table, path)
+    require_started(state, path)
+    times = column(table, "time", path)
+    stop = times[-1]
+    start = stop - 1e-3
+
+    def mean(values):
+        return window_mean(times, values, start, stop)
+
+    vreg = mean(node_column(table, "vreg", path))
+    figure("vref_v", mean(node_column(table, "vout", path)))
+    figure("idd_na", mean(column(table, "idd", path)) * 1e9)
+    figure("vreg_v", vreg)
+    figure("vreg_margin_v", vreg - max(mean(node_column(table, "ic2", path)),
+                                        mean(column(table, "gen_top", path))))
+    figure("dropout_margin_v", mean(node_column(table, "vdd_pin", path)) - vreg)
+    figure("su_igen_pa", abs(mean(column(table, "i_su_igen", path))) * 1e12)
+    figure("su_preg_pa", abs(mean(column(table, "i_su_preg", path))) * 1e12)
+
+
+def bench_line():
+    path = "line.dat"
+    table = read_table(path)
+    states = rows_as_states(table, path)
+    times = column(table, "time", path)
+    supply = node_column(table, "vdd_pin", path)
+    vout = node_column(table, "vout", path)
+    sweep = [index for index, vdd in enumerate(supply) if vdd >= 1.1 and times[index] > 1e-3]
+    if not sweep or max(supply[i] for i in sweep) < 1.8 - 1e-3:
+        raise BenchError(f"{path}: supply does not cover 1.1 to 1.8 V")
+    for index in sweep:
+        require_started(states[index], f"{path} at {supply[index]:.3f} V")
+    values = [vout[index] for index in sweep]
+    figure("dvref_uv", (max(values) - min(values)) * 1e6)
+
+
+def bench_tc():
+    path = "tc.dat"
+    table = read_table(path)
+    temperatures = column(table, "temp-sweep", path)
+    if min(temperatures) > 0.0 + 1e-9 or max(temperatures) < 70.0 - 1e-9:
+        raise BenchError(f"{path}: sweep does not reach 0 and 70 C")
+    for temperature, state in zip(temperatures, rows_as_states(table, path)):
+        require_started(state, f"{path} at {temperature:g} C")
+    vout = node_column(table, "vout", path)
+    figure("tc_ppm", box_tc_ppm(temperatures, vout))
+    figure("vref_min_v", min(vout))
+    figure("vref_max_v", max(vout))
+
+
+def read_state(path):
+    table = read_table(path)
+    state = last_state(table, path)
+    require_started(state, path)
+    return table
+
+
+def bench_psrr():
+    read_state("psrr_op.dat")
+    path = "psrr.dat"
+    table = read_table(path)
+    frequencies = column(table, "frequency", path)
+    output = complex_node(table, "vout", path)
+    supply = complex_node(table, "vdd_pin", path)
+    figure("psrr100_db", rejection_db(frequencies, output, supply, 100.0))
+    for name, frequency in (("psrr1k_db", 1e3), ("psrr10k_db", 1e4), ("psrr100k_db", 1e5)):
+        figure(name, rejection_db(frequencies, output, supply, frequency))
+
+
+def bench_psrr_sweep():
+    """Rejection at each decade, for the make target."""
+    read_state("psrr_op.dat")
+    path = "psrr.dat"
+    table = read_table(path)
+    frequencies = column(table, "frequency", path)
+    output = complex_node(table, "vout", path)
+    supply = complex_node(table, "vdd_pin", path)
+    for exponent in range(7):
+        frequency = 10.0 ** exponent
+        print(f"psrr at {frequency:9.0f} Hz: {rejection_db(frequencies, output, supply, frequency):6.1f} dB")
+
+
+def bench_startup(path="startup.dat"):
+    table = read_table(path)
+    state = last_state(table, path)
+    require_started(state, path)
+    times = column(table, "time", path)
+    figure("t_settle_us", settle_time(times, node_column(table, "vout", path)) * 1e6)
+
+
+def injection_run(path):
+    """Frequency, sense-node voltage and the current from driver to sense node, of one run.
+
+    The series source is written `vinj SENSE DRIVER`, so ngspice's i(vinj), which flows from
+    SENSE through the source to DRIVER, is minus the current from driver to sense node.
+    """
+    table = read_table(path)
+    frequencies = column(table, "frequency", path)
+    senses = [name[:-3] for name in table if name.startswith("v(") and name.endswith(")_re")]
+    if len(senses) != 1:
+        raise BenchError(f"{path}: {len(senses)} sense voltages, expected one")
+    voltage = complex_column(table, senses[0], path)
+    current = [-value for value in complex_column(table, "i(vinj)", path)]
+    return frequencies, voltage, current
+
+
+def bench_pm():
+    read_state("pm_op.dat")
+    frequencies, v1, i1 = injection_run("pm_voltage.dat")
+    check, v2, i2 = injection_run("pm_current.dat")
+    if check != frequencies:
+        raise BenchError("the two injection runs have different frequencies")
+    gains = [tian_loop_gain(*point) for point in zip(v1, i1, v2, i2)]
+    margin, crossing = phase_margin(frequencies, gains)
+    figure("pm_deg", margin)
+    figure("ugf_hz", crossing)
+    figure("loop_gain_db", 20.0 * math.log10(abs(gains[0])))
+
+
+BENCHES = {
+    "op": bench_op,
+    "line": bench_line,
+    "tc": bench_tc,
+    "psrr": bench_psrr,
+    "psrr_sweep": bench_psrr_sweep,
+    "startup": bench_startup,
+    "startup_slow": bench_startup,
+    "pm_buf": bench_pm,
+    "pm_preg": bench_pm,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except BenchError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

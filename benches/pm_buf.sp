@@ -1,0 +1,29 @@
+* Baivolt follower phase margin: Tian's double injection at VINN, pre-regulator loop closed
+.include $ROOT/spice/baivolt.spice
+.include $ROOT/benches/nodeset.inc
+
+vsup vsrc 0 {vdd}
+rsup vsrc vsl 10
+lsup vsl vdd_pin 5n
+
+xdut vdd_pin 0 vout vreg vreg vinn baivolt_open
+cload vout 0 5p
+
+* injection at the break from VOUT (driver) to VINN (sense)
+vinj vinn vout dc 0 ac 1
+iinj 0 vinn dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+wrdata pm_op.dat v(vout) v(vdd_pin) v(vreg) v(xdut.vbn) v(xdut.xsui.kick) v(xdut.xsup.kick)
+ac dec 20 0.1 10meg
+wrdata pm_voltage.dat v(vinn) i(vinj)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 0.1 10meg
+wrdata pm_current.dat v(vinn) i(vinj)
+.endc
+.end

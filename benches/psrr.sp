@@ -1,0 +1,21 @@
+* Baivolt supply rejection: AC on the supply, VOUT against the VDD pin, 1 Hz to 1 MHz
+.include $ROOT/spice/baivolt.spice
+.include $ROOT/benches/nodeset.inc
+
+vsup vsrc 0 dc {vdd} ac 1
+rsup vsrc vsl 10
+lsup vsl vdd_pin 5n
+
+xdut vdd_pin 0 vout baivolt
+cload vout 0 5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+wrdata psrr_op.dat v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
+ac dec 20 1 1meg
+wrdata psrr.dat v(vout) v(vdd_pin)
+.endc
+.end

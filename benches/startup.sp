@@ -1,0 +1,19 @@
+* Baivolt start-up: VDD ramped from 0 V in 100 us, 25 ms run
+.include $ROOT/spice/baivolt.spice
+
+vsup vsrc 0 pwl(0 0 100u {vdd})
+rsup vsrc vsl 10
+lsup vsl vdd_pin 5n
+
+xdut vdd_pin 0 vout baivolt
+cload vout 0 5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
+tran 5u 25m 0 10u
+wrdata startup.dat v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
+.endc
+.end

@@ -1,0 +1,20 @@
+* Baivolt temperature coefficient: operating points from 0 to 70 C in 5 C steps at VDD
+.include $ROOT/spice/baivolt.spice
+.include $ROOT/benches/nodeset.inc
+
+vsup vsrc 0 {vdd}
+rsup vsrc vsl 10
+lsup vsl vdd_pin 5n
+
+xdut vdd_pin 0 vout baivolt
+cload vout 0 5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
+dc temp 0 70 5
+wrdata tc.dat v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
+.endc
+.end

@@ -1,0 +1,254 @@
+"""Tests of the bench measurements: known answers, both orders of unequal values, bad input."""
+
+import cmath
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+from measure import BenchError  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def grid(stop, count):
+    return [stop * index / (count - 1) for index in range(count)]
+
+
+# Settling time
+
+def test_settle_rising_exponential():
+    tau = 1e-3
+    times = grid(25e-3, 5001)
+    values = [0.3 * (1.0 - math.exp(-time / tau)) for time in times]
+    assert measure.settle_time(times, values) == pytest.approx(tau * math.log(100.0), rel=2e-3)
+
+
+def test_settle_falling_overshoot_and_negative_final():
+    tau = 0.5e-3
+    times = grid(25e-3, 5001)
+    values = [-0.3 * (1.0 + 0.5 * math.exp(-time / tau)) for time in times]
+    assert measure.settle_time(times, values) == pytest.approx(tau * math.log(50.0), rel=2e-3)
+
+
+def test_settle_last_exit_counts_not_first_entry():
+    times = grid(25e-3, 2501)
+    # enters the band at 1 ms, leaves again at 3 ms, back for good at 6 ms
+    values = [0.0 if time < 1e-3 else 0.3 if time < 3e-3 else 0.2 if time < 6e-3 else 0.3
+              for time in times]
+    assert measure.settle_time(times, values) == pytest.approx(6e-3, abs=2e-5)
+
+
+def test_settle_rejects_a_tail_that_still_moves():
+    times = grid(25e-3, 2501)
+    values = [0.28 + 0.2 * time for time in times]  # 1 mV over the last 5 ms: 0.36 %
+    with pytest.raises(BenchError, match="not flat"):
+        measure.settle_time(times, values)
+
+
+def test_settle_rejects_a_short_run():
+    with pytest.raises(BenchError):
+        measure.settle_time([0.0, 1e-3, 2e-3], [0.0, 0.1, 0.1])
+
+
+# Temperature coefficient
+
+def test_box_tc_known_value_and_order():
+    temperatures = [5.0 * index for index in range(15)]
+    # a bow: 1 mV above the ends in the middle, on 0.3 V
+    values = [0.3 + 1e-3 * (1.0 - ((t - 35.0) / 35.0) ** 2) for t in temperatures]
+    mean = sum(values) / len(values)
+    expected = 1e-3 / (mean * 70.0) * 1e6
+    assert measure.box_tc_ppm(temperatures, values) == pytest.approx(expected, rel=1e-9)
+    assert measure.box_tc_ppm(temperatures[::-1], values[::-1]) == pytest.approx(expected, rel=1e-9)
+    assert 40.0 < expected < 50.0
+
+
+def test_box_tc_needs_a_span():
+    with pytest.raises(BenchError):
+        measure.box_tc_ppm([27.0, 27.0], [0.3, 0.31])
+
+
+# Rejection
+
+def test_rejection_interpolates_at_100_hz():
+    frequencies = [50.0, 200.0]
+    # 40 dB at 50 Hz, 34 dB at 200 Hz: 37 dB half way in log frequency
+    pins = [complex(0.0, 1.0), complex(1.0, 0.0)]
+    outputs = [pins[0] * 10 ** (-40 / 20), pins[1] * 10 ** (-34 / 20)]
+    assert measure.rejection_db(frequencies, outputs, pins, 100.0) == pytest.approx(37.0, abs=1e-9)
+    with pytest.raises(BenchError):
+        measure.rejection_db(frequencies, outputs, pins, 1e3)
+
+
+# Loop gain
+
+def two_pole_gain(frequency, gain=1000.0, first=10.0, second=5e3):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def analytic_margin(gain=1000.0, first=10.0, second=5e3):
+    low, high = first, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole_gain(middle, gain, first, second)) > 1.0:
+            low = middle
+        else:
+            high = middle
+    return 180.0 + math.degrees(cmath.phase(two_pole_gain(low, gain, first, second))), low
+
+
+def injection_data(frequencies, out_impedance, in_impedance):
+    """Tian's four quantities for a driver of gain -A and output impedance Zo into a load Zi."""
+    rows = []
+    for frequency in frequencies:
+        gain = two_pole_gain(frequency)
+        zo, zi = out_impedance(frequency), in_impedance(frequency)
+        common = gain * zi + zi + zo
+        rows.append((zi / common, 1.0 / common, zi * zo / common, -zi * (gain + 1.0) / common))
+    return rows
+
+
+def test_tian_recovers_loop_gain_with_finite_impedances():
+    frequencies = [10 ** (exponent / 20.0) for exponent in range(0, 141)]
+    rows = injection_data(frequencies, lambda f: 2e3 + 0j, lambda f: 1.0 / (2j * math.pi * f * 1e-9))
+    for frequency, row in zip(frequencies, rows):
+        zi = 1.0 / (2j * math.pi * frequency * 1e-9)
+        expected = two_pole_gain(frequency) * zi / (zi + 2e3)
+        assert measure.tian_loop_gain(*row) == pytest.approx(expected, rel=1e-9)
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequencies = [10 ** (exponent / 50.0) for exponent in range(0, 351)]
+    gains = [two_pole_gain(frequency) for frequency in frequencies]
+    margin, crossing = measure.phase_margin(frequencies, gains)
+    expected_margin, expected_crossing = analytic_margin()
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+    assert 20.0 < margin < 40.0
+
+
+def test_phase_margin_rejects_positive_feedback_and_no_loop():
+    frequencies = [1.0, 10.0, 100.0]
+    with pytest.raises(BenchError, match="positive"):
+        measure.phase_margin(frequencies, [-100.0 + 0j, -10.0 + 0j, -0.1 + 0j])
+    with pytest.raises(BenchError, match="no loop"):
+        measure.phase_margin(frequencies, [0.5 + 0j, 0.1 + 0j, 0.01 + 0j])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is installed by .ci/run")
+def test_tian_deck_form_on_a_known_loop(tmp_path):
+    """The injection sources as the phase-margin decks write them, on a loop of known gain."""
+    shutil.copy(os.path.join(CASES, "tian_two_pole.sp"), tmp_path)
+    result = subprocess.run(["ngspice", "-b", "tian_two_pole.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    cwd = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        frequencies, v1, i1 = measure.injection_run("pm_voltage.dat")
+        _, v2, i2 = measure.injection_run("pm_current.dat")
+    finally:
+        os.chdir(cwd)
+    gains = [measure.tian_loop_gain(*row) for row in zip(v1, i1, v2, i2)]
+    margin, crossing = measure.phase_margin(frequencies, gains)
+    expected_margin, expected_crossing = analytic_margin()
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+    assert crossing == pytest.approx(expected_crossing, rel=0.02)
+
+
+# Tables and started state
+
+def write(path, text):
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def test_read_table_complex_pairs(tmp_path):
+    path = tmp_path / "ac.dat"
+    write(path, " frequency v(out) v(out) i(vinj) i(vinj)\n 1 0.5 -0.1 1e-9 2e-9\n")
+    table = measure.read_table(str(path))
+    assert measure.complex_column(table, "v(out)", "ac.dat") == [complex(0.5, -0.1)]
+    assert measure.complex_node(table, "out", "ac.dat") == [complex(0.5, -0.1)]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" time v(vout)\n", "no data rows"),
+    (" time v(vout)\n 0 0.1\n 1e-3\n", "fields"),
+    (" time v(vout)\n 0 0.1\n 1e-3 abc\n", "not a number"),
+    (" time v(vout)\n 0 nan\n", "nan"),
+])
+def test_read_table_rejects_garbled_input(tmp_path, text, message):
+    path = tmp_path / "bad.dat"
+    write(path, text)
+    with pytest.raises(BenchError, match=message):
+        measure.read_table(str(path))
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        measure.read_table(str(tmp_path / "none.dat"))
+
+
+GOOD = {"vreg": 0.85, "vbn": 0.42, "vout": 0.29, "kick_igen": 0.849, "kick_preg": 0.001}
+
+
+def test_started_state_accepts_a_running_circuit():
+    assert measure.check_started(dict(GOOD)) == []
+
+
+@pytest.mark.parametrize("change", [
+    {"vout": 0.01},                       # generator never started
+    {"vreg": 1.2},                        # pre-regulator kick never released: VREG at VDD
+    {"vbn": 0.0},
+    {"kick_igen": 0.3},                   # generator kick still on
+    {"kick_preg": 0.6},                   # pre-regulator kick still on
+])
+def test_started_state_rejects_stuck_circuits(change):
+    state = dict(GOOD, **change)
+    assert measure.check_started(state) != []
+
+
+def test_node_column_needs_exactly_one_match():
+    table = {"v(xdut.xo.vreg)": [0.8], "v(xdut.vreg)": [0.8]}
+    with pytest.raises(BenchError, match="2 columns"):
+        measure.node_column(table, "vreg", "t")
+    with pytest.raises(BenchError, match="0 columns"):
+        measure.node_column(table, "vbn", "t")
+
+
+def test_bench_fails_without_its_table(tmp_path, capsys):
+    cwd = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        assert measure.main(["measure.py", "startup"]) == 1
+    finally:
+        os.chdir(cwd)
+    assert "missing" in capsys.readouterr().err
+
+
+def test_stuck_start_up_gives_no_figure(tmp_path, capsys):
+    """A generator that never started: VOUT flat near 0 V, so no settling time is printed."""
+    lines = [" time v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick)"
+             " v(xdut.xo.xsup.kick)"]
+    for index in range(2501):
+        time = index * 1e-5
+        lines.append(f" {time:.6e} 0.002 1.2 0.85 0.001 0.0 0.0")
+    write(tmp_path / "startup.dat", "\n".join(lines) + "\n")
+    cwd = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        assert measure.main(["measure.py", "startup"]) == 1
+    finally:
+        os.chdir(cwd)
+    captured = capsys.readouterr()
+    assert "t_settle_us" not in captured.out
+    assert "not a started circuit" in captured.err
