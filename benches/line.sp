@@ -9,14 +9,17 @@ lsup vsl vdd_pin 5n
 xdut vdd_pin 0 vout baivolt
 cload vout 0 5p
 
+* KLU, and a 10 uV node tolerance: the zero-current nodes of the stacks otherwise hold the
+* step at tens of ns before start-up; figures are unchanged at this tolerance (op, tt)
+.options klu vntol=1e-5
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
+save v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
 tran 20u 32m 0 50u
 * the ramp itself is judged; the first 10 ms are the start-up
 linearize
-wrdata line.dat v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
+wrdata line.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
 .endc
 .end

@@ -20,8 +20,8 @@ WINDOWS = {
     "vout": (0.20, 0.40),
 }
 
-# A start-up kick is at its off level when its gate sits within this of the level that turns
-# the kick device off: VREG for the generator's PMOS kick, VSS for the pre-regulator's NMOS kick.
+# A start-up kick is at its off level when its gate sits within this of VSS: both kicks are
+# NMOS devices whose gate is cleared to VSS once VBN is up.
 KICK_OFF_V = 0.05
 
 SETTLE_BAND = 0.01    # start-up: within 1 % of the final value
@@ -92,14 +92,11 @@ def check_started(state):
             faults.append(f"{name} not recorded")
         elif not low <= state[name] <= high:
             faults.append(f"{name} = {state[name]:.4f} V outside {low} to {high} V")
-    if "kick_igen" not in state or "vreg" not in state:
-        faults.append("generator kick not recorded")
-    elif state["vreg"] - state["kick_igen"] > KICK_OFF_V:
-        faults.append(f"generator kick on: gate {state['kick_igen']:.4f} V, VREG {state['vreg']:.4f} V")
-    if "kick_preg" not in state:
-        faults.append("pre-regulator kick not recorded")
-    elif state["kick_preg"] > KICK_OFF_V:
-        faults.append(f"pre-regulator kick on: gate {state['kick_preg']:.4f} V")
+    for role, name in (("kick_igen", "generator"), ("kick_preg", "pre-regulator")):
+        if role not in state:
+            faults.append(f"{name} kick not recorded")
+        elif state[role] > KICK_OFF_V:
+            faults.append(f"{name} kick on: gate {state[role]:.4f} V")
     return faults
 
 
@@ -301,6 +298,7 @@ def bench_op():
     figure("dropout_margin_v", mean(node_column(table, "vdd_pin", path)) - vreg)
     figure("su_igen_pa", abs(mean(column(table, "i_su_igen", path))) * 1e12)
     figure("su_preg_pa", abs(mean(column(table, "i_su_preg", path))) * 1e12)
+    figure("igen_na", mean(column(table, "igen", path)) * 1e9)
 
 
 def bench_line():

@@ -1,6 +1,6 @@
 * Baivolt follower phase margin: Tian's double injection at VINN, pre-regulator loop closed
 .include $ROOT/spice/baivolt.spice
-.include $ROOT/benches/nodeset.inc
+.include $ROOT/benches/nodeset_open.inc
 
 vsup vsrc 0 {vdd}
 rsup vsrc vsl 10
@@ -13,6 +13,9 @@ cload vout 0 5p
 vinj vinn vout dc 0 ac 1
 iinj 0 vinn dc 0 ac 0
 
+* KLU, and a 10 uV node tolerance: the zero-current nodes of the stacks otherwise hold the
+* step at tens of ns before start-up; figures are unchanged at this tolerance (op, tt)
+.options klu vntol=1e-5
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,12 +9,15 @@ lsup vsl vdd_pin 5n
 xdut vdd_pin 0 vout baivolt
 cload vout 0 5p
 
+* KLU, and a 10 uV node tolerance: the zero-current nodes of the stacks otherwise hold the
+* step at tens of ns before start-up; figures are unchanged at this tolerance (op, tt)
+.options klu vntol=1e-5
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata psrr_op.dat v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
+wrdata psrr_op.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
 ac dec 20 1 1meg
 wrdata psrr.dat v(vout) v(vdd_pin)
 .endc

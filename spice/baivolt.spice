@@ -1,13 +1,17 @@
-* Baivolt top level: the six leaves, with both loops open (baivolt_open) or closed (baivolt)
+* Baivolt top level: the six leaves, with both loops open (baivolt_open) or closed (baivolt).
+* Open: VREG is the pre-regulator's output (pass device and rail capacitor); VFB is the rail as
+* its loads see it (error stage, generator, generator start-up); VINN is the follower's feedback.
 
 .subckt baivolt_open VDD VSS VOUT VREG VFB VINN
 * pre-regulator and its start-up, on VDD
 xpreg VDD VSS VREG VFB VBN G bv_preg
 xsup VDD VSS G VBN bv_su_preg
 
-* generator, its start-up and the core, on VREG
-xigen VREG VSS VBN VBP IC1 IC2 bv_igen
-xsui VREG VSS VBN VBP bv_su_igen
+* generator, its start-up and the core, on the rail as the pre-regulator senses it (VFB): the
+* generator's current moves with its supply, and I_b with it, so the rail's loads close a second,
+* positive path through Ms and Mp. Opening the rail at VFB opens both paths at once.
+xigen VFB VSS VBN VBP IC1 IC2 bv_igen
+xsui VFB VSS VBN VBP bv_su_igen
 xcore IC1 IC2 VREF VSS bv_core
 
 * follower, on VDD

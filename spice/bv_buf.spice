@@ -1,33 +1,74 @@
-* bv_buf: PMOS-input 5T OTA follower on VDD
+* bv_buf: unity-gain follower on VDD for VREF (~0.28 V) into 5 pF.
+* PMOS-input five-transistor OTA, closed as VINN = VOUT in the product.
+* Bias: 2 unit sinks on VBN (2 x I_U = 3 nA) into a PMOS diode on VDD; the
+* tail mirrors it 4:1 (12 nA, 6 nA a side): 15 nA in all at tt 1.2 V.
+* Pair and mirror devices are series stacks of 8 unit gates of L = 5 um
+* (one L = 40 um device each): in the kit's long bins a single unit's
+* gm/gds hardly grows with L (~150 for nfet_01v8_lvt at L = 8 to 20), while
+* a stack of n units gains ~n/2..n (8 x L 5 nfet_01v8_lvt: ~970). Stacks give
+* the OTA 52 dB at tt (46 dB ff 70 C) against 37.6 dB for single L 20 / L 10
+* devices, and cut the systematic offset's drift over 0..70 C from 940 to
+* 165 uV at tt.
+* In each stack only the unit at the drain end (suffix A) is meant
+* saturated; the others are the rest of one long channel.
+* Junctions: ad = as = 0.29*W, pd = ps = 2*(W+0.29); a stack-internal node carries
+* both neighbours' junctions (conservative: shared diffusion when drawn).
 .subckt bv_buf VDD VSS VINP VINN VOUT VBN
 
-* bias branch, 2 x I_U
-XMB1 PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit sink, I_U
-XMB2 PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit sink, I_U
-XMPD PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ reference diode, 3 nA; long L: ro, small W: gate area
+* bias branch, 2 x I_U = 3 nA
+XMB1 PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink, copy of the I_U diode: I_U
+XMB2 PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink, separate instance: I_U
+XMPD PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode, 3 nA; lvt: Vsg 0.43 V tt, 0.57 V ss 0 C leaves the sinks >= 0.53 V at 1.1 V
 
-* tail, 1:4 of the diode
-XMT1 T PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ tail unit, 3 nA, same as diode
-XMT2 T PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ tail unit, 3 nA, same as diode
-XMT3 T PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ tail unit, 3 nA, same as diode
-XMT4 T PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ tail unit, 3 nA, same as diode
+* tail, 4 units of the diode: 12 nA
+XMT1 T PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit = diode unit (1:1 each); L 20: ro for common-mode and supply rejection
+XMT2 T PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+XMT3 T PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+XMT4 T PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
 
-* input pair, n-well on T
-XM1A G VINP P1 T sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 2 x 50 um2: offset sigma; L 40 total: gain
-XM1B P1 VINP T T sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 2 x 50 um2: offset sigma; L 40 total: gain
-XM2A VOUT VINN P2 T sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 2 x 50 um2: offset sigma; L 40 total: gain
-XM2B P2 VINN T T sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 2 x 50 um2: offset sigma; L 40 total: gain
+* input pair: pfet_01v8_lvt W 10 L 8 x 5 = 400 um2 a side, n-well on T (no body effect,
+* well capacitance kept off VDD); near weak inversion at 6 nA: gm/Id 18 /V, gm 0.11 uS
+XM1A G VINP N1A T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, diode side, drain unit: Pelgrom 10.9 mV.um/sqrt(400 um2) = 0.54 mV a side
+XM1B N1A VINP N1B T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, diode side, stack unit
+XM1C N1B VINP N1C T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, diode side, stack unit
+XM1D N1C VINP N1D T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, diode side, stack unit
+XM1E N1D VINP N1E T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, diode side, stack unit
+XM1F N1E VINP N1F T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, diode side, stack unit
+XM1G N1F VINP N1G T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, diode side, stack unit
+XM1H N1G VINP T T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, diode side, source unit
+XM2A VOUT VINN N2A T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, output side, drain unit; matches XM1A-H
+XM2B N2A VINN N2B T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, output side, stack unit
+XM2C N2B VINN N2C T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, output side, stack unit
+XM2D N2C VINN N2D T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, output side, stack unit
+XM2E N2D VINN N2E T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, output side, stack unit
+XM2F N2E VINN N2F T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, output side, stack unit
+XM2G N2F VINN N2G T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, output side, stack unit
+XM2H N2G VINN T T sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair, output side, source unit
 
-* mirror load, lvt
-XM3A G G G1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ W/L 2/3 over L 60: Vgs near VREF, low gds
-XM3B G1 G G2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ W/L 2/3 over L 60: Vgs near VREF, low gds
-XM3C G2 G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ W/L 2/3 over L 60: Vgs near VREF, low gds
-XM4A VOUT G O1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ matches XM3A
-XM4B O1 G O2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ matches XM3B
-XM4C O2 G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ matches XM3C
+* mirror load: nfet_01v8_lvt W 16 L 8 x 5 (W/L 0.4, 640 um2 a side): Vgs 0.31 V at
+* 6 nA tt, 0.36 V ss 0 C, 0.26 V ff 70 C: the pair's drain unit keeps >= 3.4 VT over
+* vdsat at ff 70 C 1.8 V, VINP 0.25 V (input floor); 5.46 mV.um/sqrt(640 um2) = 0.22 mV
+* a side, x gm3/gm1 (1.6) at the input; gate area kept small enough that the
+* mirror pole and the stack nodes cost 15 deg: PM 75 deg at every corner
+XM3A G G N3A VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror diode, drain unit
+XM3B N3A G N3B VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror diode, stack unit
+XM3C N3B G N3C VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror diode, stack unit
+XM3D N3C G N3D VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror diode, stack unit
+XM3E N3D G N3E VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror diode, stack unit
+XM3F N3E G N3F VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror diode, stack unit
+XM3G N3F G N3G VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror diode, stack unit
+XM3H N3G G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror diode, source unit
+XM4A VOUT G N4A VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, drain unit; matches XM3A-H
+XM4B N4A G N4B VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, stack unit
+XM4C N4B G N4C VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, stack unit
+XM4D N4C G N4D VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, stack unit
+XM4E N4D G N4E VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, stack unit
+XM4F N4E G N4F VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, stack unit
+XM4G N4F G N4G VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, stack unit
+XM4H N4G G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, source unit
 
 * wire loads
-CWPB PB VSS 5f $ wire load estimate
-CWT T VSS 5f $ wire load estimate
-CWG G VSS 5f $ wire load estimate
+CWPB PB VSS 5f $ wire load estimate: bias gate line to 4 tail units
+CWT T VSS 10f $ wire load estimate: tail to the two pair stacks and their wells
+CWG G VSS 10f $ wire load estimate: mirror gate line along 16 units
 .ends bv_buf

@@ -1,30 +1,40 @@
-* bv_preg: pre-regulator, PMOS pass with folded error current
+* bv_preg: pre-regulator. PMOS pass Mp = 6 x Md mirroring the diode Md at G; common-source
+* error NMOS Me (gate VFB) over the diode Mdd, so VREG = Vgs(Me) + Vgs(Mdd); Me's current I_e
+* is folded onto G through Mx/Mi; Ms sinks I_b = 4 I_U from G on VBN.
+* Setpoint: I_e = I_b - I_VREG/k. At 5 I_U of load plus the generator's 1 I_U:
+* I_b 5.8 nA, Md 1.5 nA, I_e 4.3 nA, Mp 9 nA; block current 10 nA at tt 1.2 V.
+* Me sits in an isolated p-well (deep n-well) with its body on its source: Me's body
+* effect would add part of Mdd's -1 mV/K to Vgs(Me). VREG spread ss 0 C 1.1 V to ff 70 C 1.8 V:
+* 196 mV here, against 257 mV for the draft (Me body on VSS, nfet_01v8 Mdd); window 200 mV.
 
 .subckt bv_preg VDD VSS VREG VFB VBN G
-* pass device, k = 3 units of Md
-XMp1 VREG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of Md; L = 8 for gds over VSD 0.15 to 0.9 V
+* pass device, k = 6 units of Md (separate instances, one row with Md)
+XMp1 VREG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of Md; L = 8: lowest gds at the 0.15 V dropout knee (L = 20 at k = 3 and L = 4 both worse at ss 1.1 V)
 XMp2 VREG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of Md
-XMp3 VREG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of Md; k = 3 keeps the G pole far out
+XMp3 VREG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of Md
+XMp4 VREG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of Md
+XMp5 VREG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of Md
+XMp6 VREG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of Md; k = 6 doubles loop gain over k = 3 (PSRR at ss 1.1 V 38 -> 63 dB); PM still 76 deg
 * gate diode
-XMd G G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 um2 gate: G pole > 20x UGF at 3 nA
+XMd G G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 nA; 8 um2 gate keeps the G pole (7 gates) about 4x the UGF: PM 75-78 deg
 * bias sink, 4 unit sinks under a cascode
-XMc G VBN NS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, W/L 80x unit: holds NS ~0.15 V, I_b flat over VDD
-XMs1 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink, I_b = 4 I_U
+XMc G VBN NS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt at W/L 4 on the same gate: holds NS at 0.145-0.17 V, I_b flat over VDD
+XMs1 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink (the generator's W=1 L=20 unit), I_b = 4 I_U
 XMs2 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 XMs3 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 XMs4 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 * error current fold, 1:1
-XMx X X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L = 0.5: low Vsg leaves Me VDS at ss 1.1 V
-XMi G X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mx; 8 um2 keeps X pole high
-* error stage, VREG = Vgs(Me) + Vgs(Mdd)
-XMe X VFB N1 VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W/L 0.6: VREG 0.83 V tt, <= 0.95 V ss 0 C
-XMdd N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as Me: second Vgs, halves gm_e
+XMx X X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.5: Vsg 0.46 V at ss 0 C leaves Me 0.22 V of VDS at 1.1 V
+XMi G X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mx; 8 um2 gates keep the X pole high (est. ~300 kHz)
+* error stage, VREG = Vgs(Me) + Vgs(Mdd) at I_e
+XMe X VFB N1 N1 sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.363 as=0.363 pd=3.08 ps=3.08 $ body on source (deep n-well); W sets VREG: 0.948 V ss 0 C, 0.863 tt, 0.751 ff 70 C
+XMdd N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt near its threshold (3 nA/um): smallest TC for the second Vgs
 * rail decoupling
-XCreg VREG VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF: dominant pole, floor 5 pF
+XCreg VREG VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF: dominant pole, UGF 7 kHz; floor 5 pF
 * wire loads
-CwG G VSS 5f $ wire load estimate
+CwG G VSS 8f $ wire load estimate
 CwX X VSS 3f $ wire load estimate
-CwN N1 VSS 2f $ wire load estimate
+CwN N1 VSS 15f $ wire load estimate, with the isolated p-well to deep n-well junction
 CwS NS VSS 2f $ wire load estimate
 CwR VREG VSS 10f $ wire load estimate
 .ends bv_preg

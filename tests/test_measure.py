@@ -198,7 +198,7 @@ def test_read_table_missing_file(tmp_path):
         measure.read_table(str(tmp_path / "none.dat"))
 
 
-GOOD = {"vreg": 0.85, "vbn": 0.42, "vout": 0.29, "kick_igen": 0.849, "kick_preg": 0.001}
+GOOD = {"vreg": 0.85, "vbn": 0.42, "vout": 0.29, "kick_igen": 0.002, "kick_preg": 0.001}
 
 
 def test_started_state_accepts_a_running_circuit():

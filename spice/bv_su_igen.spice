@@ -1,0 +1,13 @@
+* bv_su_igen: start-up of the generator loop. In the loop's zero state VBP sits near VREG and
+* VBN at VSS. While VREG ramps, XCc couples KICK up with it; XMk then pulls VBP down, every
+* mirror branch conducts (VBN, VR, IC1, IC2) and the loop starts. Once VBN is up, XMr1/XMr2 clear
+* KICK to VSS: XMk sits at VGS = 0 and the release at VDS = 0, so nothing flows but leakage.
+
+.subckt bv_su_igen VREG VSS VBN VBP
+XCc KICK VREG sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 6x KICK's own load: KICK ~0.85 VREG on a ramp; bottom plate on VREG
+XMk VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick: uA at KICK 0.7 V; L = 4 holds its VGS = 0 leakage at pA
+XMr1 KICK VBN R1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ release, two unit sinks in series (I_U/2): lets go only once VBN is near its level,
+XMr2 R1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ which shortens the slow-ramp start (ss 15.5 -> 10.8 ms); still clears KICK in ~0.1 ms
+CwK KICK VSS 2f $ wire load estimate
+CwR R1 VSS 1f $ wire load estimate
+.ends bv_su_igen
