@@ -1,8 +1,9 @@
 * Baivolt line regulation: started at 1.1 V, then VDD ramped slowly to 1.8 V
 .include $ROOT/spice/baivolt.spice
 
-* supply through the source impedance: 0 to 1.1 V in 100 us, hold, 1.1 to 1.8 V over 20 ms
-vsup vsrc 0 pwl(0 0 100u 1.1 10m 1.1 30m 1.8 32m 1.8)
+* supply through the source impedance: started at the corner's supply (0 to {vdd} in 100 us),
+* moved to 1.1 V by 9 ms, held, then 1.1 to 1.8 V from 12 to 32 ms; the figure is the ramp's
+vsup vsrc 0 pwl(0 0 100u {vdd} 8m {vdd} 9m 1.1 12m 1.1 32m 1.8 34m 1.8)
 rsup vsrc vsl 10
 lsup vsl vdd_pin 5n
 
@@ -17,8 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
-tran 20u 32m 0 50u
-* the ramp itself is judged; the first 10 ms are the start-up
+tran 20u 34m 0 50u
 linearize
 wrdata line.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
 .endc

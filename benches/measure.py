@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Figures of the Baivolt benches, computed from the tables that each deck writes with wrdata.
 
-Run as the post step of a bench, in the run's folder: `python3 benches/measure.py BENCH`.
+Run as the post step of a bench: `python3 benches/measure.py BENCH`. It reads the tables in
+$SIGNOFF_DIR, the run's folder that signoff sets, or else in the current folder.
 It prints `name = number` lines only for a circuit that passed its started-state check, and
 exits non-zero, with the reason on stderr, for a missing or garbled table or a circuit that is
 off or stuck.
@@ -24,6 +25,7 @@ WINDOWS = {
 # NMOS devices whose gate is cleared to VSS once VBN is up.
 KICK_OFF_V = 0.05
 
+LINE_SWEEP_START_S = 12e-3  # line: the 1.1 to 1.8 V ramp starts here, after the start-up
 SETTLE_BAND = 0.01    # start-up: within 1 % of the final value
 FLAT_WINDOW_S = 5e-3  # start-up: the last 5 ms must be flat ...
 FLAT_BAND = 0.002     # ... within 0.2 % of the final value
@@ -308,8 +310,9 @@ def bench_line():
     times = column(table, "time", path)
     supply = node_column(table, "vdd_pin", path)
     vout = node_column(table, "vout", path)
-    sweep = [index for index, vdd in enumerate(supply) if vdd >= 1.1 and times[index] > 1e-3]
-    if not sweep or max(supply[i] for i in sweep) < 1.8 - 1e-3:
+    sweep = [index for index, time in enumerate(times) if time >= LINE_SWEEP_START_S]
+    if (not sweep or min(supply[i] for i in sweep) > 1.1 + 1e-3
+            or max(supply[i] for i in sweep) < 1.8 - 1e-3):
         raise BenchError(f"{path}: supply does not cover 1.1 to 1.8 V")
     for index in sweep:
         require_started(states[index], f"{path} at {supply[index]:.3f} V")
@@ -400,6 +403,70 @@ def bench_pm():
     figure("loop_gain_db", 20.0 * math.log10(abs(gains[0])))
 
 
+BOLTZMANN_OVER_Q = 8.617333e-5   # V/K
+MB2_VDS_OFFSET_V = 0.020         # Mb2's VDS is kept at 4 VT + 20 mV or more
+
+
+def read_show(path):
+    """VDS and vdsat of each device the sat deck lists: an echoed 'saturated NAME' line, then
+    ngspice's `show` of that device. Returns {name: {"vds": v, "vdsat": v}}."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: missing")
+    devices = {}
+    name = None
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 2 and fields[0] == "saturated":
+                name = fields[1].split(".msky130")[0]
+                if name in devices:
+                    raise BenchError(f"{path}: {name} listed twice")
+                devices[name] = {}
+            elif name is not None and len(fields) == 2 and fields[0] in ("vds", "vdsat"):
+                try:
+                    devices[name][fields[0]] = float(fields[1])
+                except ValueError:
+                    raise BenchError(f"{path}: '{fields[1]}' is not a number") from None
+    if not devices:
+        raise BenchError(f"{path}: no devices")
+    for name, values in devices.items():
+        if set(values) != {"vds", "vdsat"}:
+            raise BenchError(f"{path}: {name} lacks vds or vdsat")
+    return devices
+
+
+def read_temperature(log="run.log"):
+    """The analysis temperature from ngspice's 'Doing analysis at TEMP = T and TNOM = ...' line."""
+    if not os.path.exists(log):
+        raise BenchError(f"{log}: missing")
+    with open(log) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:5] == ["Doing", "analysis", "at", "TEMP", "="]:
+                return float(fields[5])
+    raise BenchError(f"{log}: no analysis temperature line")
+
+
+def bench_sat():
+    table = read_state("sat_op.dat")
+    devices = read_show("run.log")
+    vt = BOLTZMANN_OVER_Q * (read_temperature() + 273.15)
+    rows = sorted((abs(values["vds"]) - abs(values["vdsat"]), name, values) for name, values in devices.items())
+    with open("sat_listing.txt", "w") as handle:
+        handle.write(f"# VDS - vdsat of the {len(rows)} devices meant saturated; VT = {vt * 1e3:.2f} mV\n")
+        handle.write("device VDS_V vdsat_V margin_V margin_VT\n")
+        for margin, name, values in sorted(rows, key=lambda row: row[1]):
+            handle.write(f"{name} {abs(values['vds']):.4f} {abs(values['vdsat']):.4f} {margin:.4f} {margin / vt:.2f}\n")
+    figure("sat_margin_vt", rows[0][0] / vt)
+    vref = last_state_column(table, "vref")
+    v1 = last_state_column(table, "v1")
+    figure("mb2_vds_margin_mv", (vref - v1 - 4.0 * vt - MB2_VDS_OFFSET_V) * 1e3)
+
+
+def last_state_column(table, tail):
+    return node_column(table, tail, "sat_op.dat")[-1]
+
+
 BENCHES = {
     "op": bench_op,
     "line": bench_line,
@@ -410,6 +477,7 @@ BENCHES = {
     "startup_slow": bench_startup,
     "pm_buf": bench_pm,
     "pm_preg": bench_pm,
+    "sat": bench_sat,
 }
 
 
@@ -418,6 +486,7 @@ def main(argv):
         print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
+        os.chdir(os.environ.get("SIGNOFF_DIR", "."))
         BENCHES[argv[1]]()
     except BenchError as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
