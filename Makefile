@@ -1,7 +1,7 @@
 # Baivolt: benches through signoff, the project's tests, and the documents' plots.
 
 CONFIG  := signoff/baivolt.toml
-BENCHES := op line tc psrr startup startup_slow pm_buf pm_preg
+BENCHES := op line tc psrr startup startup_slow pm_buf pm_preg sat
 CORNERS := tt ss ff
 CORNER  ?= tt
 TEMP    ?=

@@ -17,9 +17,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata sat_op.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) v(xdut.xo.vref) v(xdut.xo.xcore.v1)
+wrdata sat_op.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) v(xdut.xo.vref) v(xdut.xo.xcore.v1) v(xdut.xo.ic1) v(xdut.xo.ic2) v(xdut.xo.xbuf.t) v(xdut.xo.xbuf.g)
 * The devices meant saturated. In a series stack only the unit at the drain end is (the others
-* are pieces of one long channel); Mr works in triode by design; the start-ups' devices are off
+* are pieces of one long channel); the core's units are all in parallel and all listed; Mr works in triode by design; the start-ups' devices are off
 * or at zero VDS once started, and are not listed.
 foreach d xpreg.xmp1.msky130_fd_pr__pfet_01v8_lvt xpreg.xmp2.msky130_fd_pr__pfet_01v8_lvt xpreg.xmp3.msky130_fd_pr__pfet_01v8_lvt xpreg.xmp4.msky130_fd_pr__pfet_01v8_lvt xpreg.xmp5.msky130_fd_pr__pfet_01v8_lvt xpreg.xmp6.msky130_fd_pr__pfet_01v8_lvt
 echo saturated $d
@@ -53,15 +53,19 @@ foreach d xigen.xmn2c.xm21.msky130_fd_pr__nfet_01v8 xigen.xmn2d.xm11.msky130_fd_
 echo saturated $d
 show m.xdut.xo.$d : vds vdsat
 end
-foreach d xigen.xmn2f.xm21.msky130_fd_pr__nfet_01v8 xigen.xmn2g.xm11.msky130_fd_pr__nfet_01v8 xigen.xmn2g.xm21.msky130_fd_pr__nfet_01v8 xigen.xmn2h.xm11.msky130_fd_pr__nfet_01v8 xigen.xmn2h.xm21.msky130_fd_pr__nfet_01v8 xcore.xmb1a.msky130_fd_pr__nfet_01v8
+foreach d xigen.xmn2f.xm21.msky130_fd_pr__nfet_01v8 xigen.xmn2g.xm11.msky130_fd_pr__nfet_01v8 xigen.xmn2g.xm21.msky130_fd_pr__nfet_01v8 xigen.xmn2h.xm11.msky130_fd_pr__nfet_01v8 xigen.xmn2h.xm21.msky130_fd_pr__nfet_01v8 xcore.xmb1a.msky130_fd_pr__nfet_01v8 xcore.xmb1b.msky130_fd_pr__nfet_01v8
 echo saturated $d
 show m.xdut.xo.$d : vds vdsat
 end
-foreach d xcore.xmb1c.msky130_fd_pr__nfet_01v8 xcore.xmb2a.msky130_fd_pr__nfet_01v8 xcore.xmb2c.msky130_fd_pr__nfet_01v8 xbuf.xmb1.msky130_fd_pr__nfet_01v8 xbuf.xmb2.msky130_fd_pr__nfet_01v8
+foreach d xcore.xmb1c.msky130_fd_pr__nfet_01v8 xcore.xmb1d.msky130_fd_pr__nfet_01v8 xcore.xmb2a.msky130_fd_pr__nfet_01v8 xcore.xmb2b.msky130_fd_pr__nfet_01v8 xcore.xmb2c.msky130_fd_pr__nfet_01v8 xcore.xmb2d.msky130_fd_pr__nfet_01v8 xbuf.xmb1.msky130_fd_pr__nfet_01v8 xbuf.xmb2.msky130_fd_pr__nfet_01v8
 echo saturated $d
 show m.xdut.xo.$d : vds vdsat
 end
 foreach d xpreg.xmc.msky130_fd_pr__nfet_01v8_lvt xpreg.xmdd.msky130_fd_pr__nfet_01v8_lvt xigen.xmd1.xm1.msky130_fd_pr__nfet_01v8_lvt xcore.xmt1a.msky130_fd_pr__nfet_01v8_lvt xcore.xmt1c.msky130_fd_pr__nfet_01v8_lvt xcore.xmt2a.msky130_fd_pr__nfet_01v8_lvt
+echo saturated $d
+show m.xdut.xo.$d : vds vdsat
+end
+foreach d xcore.xmt1b.msky130_fd_pr__nfet_01v8_lvt xcore.xmt1d.msky130_fd_pr__nfet_01v8_lvt xcore.xmt2b.msky130_fd_pr__nfet_01v8_lvt xcore.xmt2d.msky130_fd_pr__nfet_01v8_lvt
 echo saturated $d
 show m.xdut.xo.$d : vds vdsat
 end

@@ -1,29 +1,33 @@
 * bv_core: two stacked threshold-difference cells (design review R1). Each cell gives
 * Vgs(Mb) - Vgs(Mt): the nfet_01v8/lvt threshold difference (CTAT) plus the PTAT term of Mt's
-* larger W/L; Mt 1/13 against Mb 1/20 (ratio 1.54) cancels the two near 30 C, at ~0.113 V a cell,
-* VREF ~0.226 V at tt. Every device is 2 series x 2 parallel separate unit instances (the W/L of
-* one unit on four times its area): sigma(VREF) ~0.7 % with the generator, by mismatch samples.
-* Bodies on VSS. Fed by IC1 and IC2 from the generator, about 1.5 nA each.
+* larger W/L. Mt 4/11 against Mb 4/20 (ratio 1.82) cancels the two near 30 C, at ~0.15 V a cell,
+* VREF ~0.30 V at tt. Each Mt sits in an isolated p-well (deep n-well) with its body on its
+* source: without Mt's body effect a cell gives ~0.15 V instead of ~0.115 V, which keeps Mb2's and
+* Mb1's drain-source voltage (one cell's output each) above 4 VT + 20 mV at 70 C (design review,
+* smaller points). Every device is four parallel unit instances, never m=: a single unit between
+* the nodes puts the whole cell output across each Mb unit (a series stack left the drain-end
+* unit under vdsat + 2 VT). Mb bodies on VSS. Fed by IC1 and IC2 from the generator, about 1.4 nA
+* each.
 
 .subckt bv_core IC1 IC2 VREF VSS
-* cell 1, from VSS to V1
-XMT1a IC1 IC1 T1a VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt1: lvt diode, W/L 1/13 sets the PTAT slope
-XMT1b T1a IC1 V1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt1 series unit
-XMT1c IC1 IC1 T1c VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt1 second path: area for matching
-XMT1d T1c IC1 V1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt1 second path
-XMB1a V1 IC1 B1a VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb1: regular Vth, W/L 1/20, weak inversion
-XMB1b B1a IC1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb1 series unit
-XMB1c V1 IC1 B1c VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb1 second path
-XMB1d B1c IC1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb1 second path
-* cell 2, from V1 to VREF
-XMT2a IC2 IC2 T2a VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt2: as Mt1; its body effect is in the sizing
-XMT2b T2a IC2 VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt2 series unit
-XMT2c IC2 IC2 T2c VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt2 second path
-XMT2d T2c IC2 VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt2 second path
-XMB2a VREF IC2 B2a VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb2: VDS is cell 1's 0.12 V, > 4 VT + 20 mV at 70 C
-XMB2b B2a IC2 V1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb2 series unit
-XMB2c VREF IC2 B2c VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb2 second path
-XMB2d B2c IC2 V1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb2 second path
+* cell 1, from VSS to V1; Mt1's p-well is tied to V1
+XMT1a IC1 IC1 V1 V1 sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt1: lvt diode; W/L 4/11 in all sets the PTAT slope (tuned for zero TC at tt)
+XMT1b IC1 IC1 V1 V1 sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt1 unit 2: four units for matching area (44 um2)
+XMT1c IC1 IC1 V1 V1 sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt1 unit 3
+XMT1d IC1 IC1 V1 V1 sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt1 unit 4
+XMB1a V1 IC1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb1: regular Vth, W/L 4/20 in all, weak inversion; VDS = V1 ~0.15 V
+XMB1b V1 IC1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb1 unit 2: 80 um2 in all for matching
+XMB1c V1 IC1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb1 unit 3
+XMB1d V1 IC1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb1 unit 4
+* cell 2, from V1 to VREF; Mt2's p-well is tied to VREF
+XMT2a IC2 IC2 VREF VREF sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt2: as Mt1, body on its source, so the two cells are alike
+XMT2b IC2 IC2 VREF VREF sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt2 unit 2
+XMT2c IC2 IC2 VREF VREF sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt2 unit 3
+XMT2d IC2 IC2 VREF VREF sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt2 unit 4
+XMB2a VREF IC2 V1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb2: as Mb1; VDS = VREF - V1, one cell's ~0.15 V
+XMB2b VREF IC2 V1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb2 unit 2
+XMB2c VREF IC2 V1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb2 unit 3
+XMB2d VREF IC2 V1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb2 unit 4
 * output filter
 XCref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds VREF against the follower pair's gate charge; PM 62 -> 72 deg at tt
 * wire loads
