@@ -13,7 +13,7 @@ SIM     := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tt corners mismatch psrr startup test layout model-check plots tools corner-name
+.PHONY: all tt corners mismatch psrr startup saturation test layout model-check tools corner-name
 
 all: tt
 
@@ -42,9 +42,15 @@ mismatch: tools
 
 psrr: tools
 	$(SIM) psrr --corner tt --at vdd=$(VDD) --out build/psrr
+	SIGNOFF_DIR=build/psrr/spec/psrr/tt_vdd_$(VDD) $(PYTHON) benches/measure.py psrr_sweep
 
 startup: tools corner-name
 	$(SIM) startup startup_slow --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out build/startup
+
+# VDS - vdsat of the devices meant saturated, at ss 0 C 1.1 V and ff 70 C 1.8 V
+saturation: tools
+	$(SIM) sat --corner ss,ff --samples 0 --out build/saturation
+	@for corner in ss ff; do echo; echo "$$corner:"; cat build/saturation/spec/sat/$$corner/sat_listing.txt; done
 
 test: tools
 	$(PYTHON) -m pytest -q tests

@@ -252,3 +252,61 @@ def test_stuck_start_up_gives_no_figure(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "t_settle_us" not in captured.out
     assert "not a started circuit" in captured.err
+
+
+# Saturation listing
+
+SAT_CASE = os.path.join(os.path.dirname(__file__), "cases", "sat")
+
+
+def run_sat(tmp_path, log_text=None):
+    for name in ("run.log", "sat_op.dat"):
+        text = open(os.path.join(SAT_CASE, name)).read()
+        if name == "run.log" and log_text is not None:
+            text = log_text
+        write(tmp_path / name, text)
+    cwd = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        status = measure.main(["measure.py", "sat"])
+    finally:
+        os.chdir(cwd)
+    return status
+
+
+def test_sat_known_margins_and_worst_device(tmp_path, capsys):
+    """At 70 C (VT 29.57 mV) the NMOS has 100 mV over vdsat, 3.38 VT, and the PMOS 240 mV;
+    the worst is the NMOS though it comes first. Mb2: 150 mV - 4 VT - 20 mV = 11.7 mV."""
+    assert run_sat(tmp_path) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    vt = measure.BOLTZMANN_OVER_Q * 343.15
+    assert float(figures["sat_margin_vt"]) == pytest.approx(0.100 / vt, rel=1e-4)
+    assert float(figures["mb2_vds_margin_mv"]) == pytest.approx((0.150 - 4 * vt - 0.020) * 1e3, rel=1e-4)
+    listing = (tmp_path / "sat_listing.txt").read_text()
+    assert "xbuf.xm1a 0.3000 0.0600 0.2400" in listing
+
+
+def test_sat_worst_device_in_the_other_order(tmp_path, capsys):
+    text = open(os.path.join(SAT_CASE, "run.log")).read()
+    first, second = text.split("\nsaturated ")[1:3]
+    head = text.split("\nsaturated ")[0]
+    swapped = head + "\nsaturated " + second + "\nsaturated " + first
+    assert run_sat(tmp_path, swapped) == 0
+    out = capsys.readouterr().out
+    vt = measure.BOLTZMANN_OVER_Q * 343.15
+    assert f"sat_margin_vt = {0.100 / vt:.6g}" in out
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("      vdsat             0.0500000\n", ""), "lacks vds or vdsat"),
+    (lambda text: text.replace("0.150000", "0.15x"), "not a number"),
+    (lambda text: text.replace("Doing analysis at TEMP", "Analysis"), "no analysis temperature"),
+    (lambda text: text.replace("saturated ", "listed "), "no devices"),
+])
+def test_sat_rejects_a_garbled_log(tmp_path, capsys, change, message):
+    text = open(os.path.join(SAT_CASE, "run.log")).read()
+    assert run_sat(tmp_path, change(text)) == 1
+    captured = capsys.readouterr()
+    assert "sat_margin_vt" not in captured.out
+    assert message in captured.err

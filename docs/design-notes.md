@@ -1,0 +1,102 @@
+# Baivolt design notes
+
+These notes keep what went wrong while the first cut was built, why, and what was changed. Each
+figure names the run that gave it. Runs marked "bench run" were single benches run with
+`signoff sim signoff/baivolt.toml BENCH --corner C` on the netlist of that time, on the schematic;
+their folders were not kept. The last section holds the saturation listing of the current netlist.
+
+## Where the design departs from the plan
+
+- **VREF is about 0.30 V, with each Mt in an isolated p-well.** With every body on VSS the two
+  cells gave 0.113 V each at zero TC (VREF 0.2245 V at tt, op bench run), below the plan's 0.26 to
+  0.32 V, and Mb2's drain-source voltage (one cell's output) was 14 to 35 mV short of
+  4 VT + 20 mV. Narrower bins for Mt and Mb did not move the zero-TC output by more than a few
+  millivolts. Mt's body effect was the cause: Mt1 sits 0.11 V and Mt2 0.22 V above the substrate.
+  Each Mt now sits in a p-well of its own inside a deep n-well, with its body on its source, and
+  one cell gives about 0.15 V. The layout has to draw two isolated p-wells (V1 and VREF) and the
+  deep n-well around them.
+- **The pre-regulator's mirror ratio k is 6, not about 3.** With k = 3 the rejection at ss 1.1 V
+  was 38 dB in the pre-regulator's own test bench with an ideal load, too close to the 35 dB
+  limit. At k = 6 the phase margin is still 75 to 78 degrees (row pm_preg), because Md and Mx
+  keep small gates.
+- **Me's body is on its source**, which needs a deep n-well as well. With its body on VSS, VREG
+  spread over corners beyond the window the core and generator can use.
+- **The pre-regulator draws about 10 nA**, against 9 nA in the plan's budget; the total at tt is
+  29 nA, well inside the limit of 60 nA.
+
+## Failures and fixes
+
+### Generator current not defined in weak inversion
+The first bv_igen had Nd/Nr = 16/12 units for the diode Mrd and the resistor device Mr, both close
+to weak inversion. A change of one unit in Nr doubled the current, and a 2 % mirror error moved it
+by 12 % (bench run op at tt, with mirror offsets inserted by hand in the netlist). This is the
+second review's case 1 in practice. The fix was the full Oguey form with Mr and Mrd well out of
+weak inversion, made of minimum-width lvt units of L = 80 um in all (Nd = 13, Nr = 8 of them),
+and composite mirror units with four times the area. The current's spread under mismatch went
+from 13 to 17 % to 7 % (24 samples) and is now 8.3 % over 100 samples (row igen_spread, make
+mismatch SEED=1, tt).
+
+### Wrong body on the self-cascode device
+In the first netlist XMN2's body was tied to its source node X. The current came out at 2.5 nA
+with Vx = 87 mV instead of the 1.4 nA and 68 mV of the hand calculation (bench run op at tt). The
+body belongs on VSS, as in the rest of the generator.
+
+### A PMOS kick on VBN did not start the generator
+The first bv_su_igen injected current into VBN from VREG. Mr stayed off, so the loop never
+regenerated and the current decayed when the kick released (bench run startup at tt). The kick is
+now an NMOS pulling VBP down, which turns the whole PMOS mirror on and starts every branch at once.
+
+### MOS hold capacitor in depletion
+The start-up's hold capacitor was first an NMOS gate. Its gate sits near VSS once started, where
+the MOS capacitor is in depletion and worth a fraction of its oxide value, so the kick gate drifted
+back up (bench run startup at tt). A MIM capacitor holds the kick gate instead.
+
+### Transient runtime
+The start-up transient took 68 to 100 s at tt because the simulator chased numerical noise on the
+zero-current nodes of the off start-up stacks, with 20 ns steps over milliseconds. A node tolerance
+of 10 uV (vntol=1e-5) and the KLU solver brought it to 22 s with the same figures to the printed
+digits (bench runs op and startup at tt, before and after).
+
+### Nested positive loop in the open-loop netlist
+The generator's current rises with VREG (about 0.6 per volt in ln I). With the generator on VREG
+in baivolt_open, breaking VFB left a second, positive loop through Ms and Mp closed, and Tian's
+method reported positive feedback (|T| of 24.5 at -180 degrees, bench run pm_preg at tt). In
+baivolt_open the generator and its start-up now sit on VFB, the rail as the loads see it, so the
+break at VFB opens both paths.
+
+### Follower phase margin of 62 degrees
+The follower's lvt input pair has 400 um2 gates a side, and its gate charge at VREF, a node of a
+few gigohms, made a pole near the follower's unity-gain frequency (bench run pm_buf at tt). A 2 pF
+MIM capacitor on VREF (XCref) moves that pole away and gives 72 degrees.
+
+### Slow-ramp creep
+On the 10 ms ramp at ss the circuit crept to its final value over 15.5 ms. While VREG was still
+short of headroom, the loop through the generator was near unity gain and its start-up kept
+releasing and retaking it. The release device of bv_su_igen now runs at about I_U/2 (two
+L = 20 um units in series), and the slow ramp settles in 10.8 ms (bench run startup_slow at ss).
+
+### Pre-regulator first cut
+The pre-regulator was built as a block of its own, with a test bench standing in for its loads.
+VREG spread beyond its window over corners until Me's body went onto its source and Mdd became an
+lvt device. On the slow ramp its start-up stuck half on until the release was made weak, as in the
+generator's start-up. The rejection at k = 3 is under "Where the design departs from the plan".
+
+### Follower first cut
+The follower was built as a block of its own. Single long pair and mirror devices gave only 38 dB
+of loop gain, because in the kit's long bins a single device's gm/gds hardly grows with L. Stacks
+of eight L = 5 um units give 52 dB at tt. The first mirror was oversized and its pole cost phase,
+so it was made smaller. Its mismatch bench first reused one seed for every sample, which was fixed
+before the offset figure (sigma 0.82 mV over 200 samples, follower alone at tt) was taken.
+
+### Mb's drain-end unit under vdsat + 2 VT
+With each Mb a stack of two L = 20 um units in series, the unit at the drain end had only
+0.083 V across it, 1.6 VT over vdsat at tt and 1.15 VT at ff 70 C (bench run sat). Every core
+device is now four parallel units, so the whole cell output is across each Mb unit.
+
+## Saturation listing
+
+VDS minus vdsat of every device meant saturated, from the started operating point of the whole
+circuit (bench sat, schematic). In a series stack only the drain-end unit is listed. The start-up
+devices, Mr (triode by design) and the stack units below the drain end are not listed.
+
+SATURATION_LISTINGS
