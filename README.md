@@ -30,7 +30,26 @@ Every figure below is from the schematic netlists (with junction areas and estim
 from the run `signoff run signoff/baivolt.toml` at the corner named. The corners are tt (1.2 V,
 27 C), ss (1.1 V, 0 C, resistors and capacitors high) and ff (1.8 V, 70 C, low).
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| Vref at VOUT (op) | reported | 0.3010 V | 0.2946 V | 0.3076 V |
+| supply current (idd) | at most 60 nA at tt | 28.96 nA | 22.51 nA | 40.13 nA |
+| Vref change, VDD 1.1 to 1.8 V (line) | at most 2000 uV | 35.5 uV | 58.9 uV | 27.0 uV |
+| rejection at 100 Hz, 1.1 V (psrr) | at least 35 dB; 50 dB at tt (stretch) | 67.7 dB | 65.7 dB | 69.4 dB |
+| temperature coefficient, box, 0 to 70 C (tc) | at most 200 ppm/C; 100 at tt (stretch) | 30.9 ppm/C | 24.0 ppm/C | 32.1 ppm/C |
+| spread, sigma/mean, 100 samples at tt (spread) | at most 1.667 % | 0.69 % | | |
+| start-up, 100 us ramp to 1.1 / 1.8 V (startup) | at most 5000 us | 1883 / 1984 us | 2313 / 2373 us | 1393 / 1528 us |
+| start-up, 10 ms ramp (startup_slow, own row) | at most 15000 us from the ramp's start | | 10561 us | 10412 us |
+| follower phase margin, 1.1 / 1.8 V (pm_buf) | at least 55 deg | 71.8 / 72.0 deg | 72.7 / 72.9 deg | 70.7 / 70.8 deg |
+| pre-regulator phase margin, 1.1 / 1.8 V (pm_preg) | at least 45 deg | 75.2 / 74.3 deg | 76.9 / 76.0 deg | 75.1 / 74.5 deg |
+| VREG (op) | reported | 0.852 V | 0.920 V | 0.765 V |
+| VREG over its highest stack (vreg_margin, own row) | at least 0.15 V | 0.226 V | 0.272 V | 0.155 V |
+| VDD pin over VREG (dropout_margin, own row) | at least 0.15 V | 0.348 V | 0.180 V | 1.035 V |
+| start-up currents once started, generator / pre-regulator (own rows) | at most 100 pA each | 0.04 / 0.04 pA | 0.003 / 0.002 pA | 0.80 / 1.04 pA |
+| generator current spread, 100 samples at tt (igen_spread, own row) | at most 10 % | 8.5 % | | |
+| least VDS - vdsat of the saturated devices (sat_margin, own row) | at least 2 VT | 4.10 VT | 4.44 VT | 2.96 VT |
+| Mb2's VDS over 4 VT + 20 mV (mb2_vds, own row) | at least 0 mV | 31.0 mV | 37.7 mV | 18.2 mV |
+| model against transistors (model) | at most 1000 uV | not built yet | | |
 
 Spread is sigma over mean of 100 fixed-seed mismatch samples of the op bench at tt, the
 follower's offset included. The figures not yet met, and the parts not yet built, are in
