@@ -1,4 +1,4 @@
-* bv_buf: unity-gain follower on VDD for VREF (~0.28 V) into 5 pF.
+* bv_buf: unity-gain follower on VDD for VREF (~0.30 V) into 5 pF.
 * PMOS-input five-transistor OTA, closed as VINN = VOUT in the product.
 * Bias: 2 unit sinks on VBN (2 x I_U = 3 nA) into a PMOS diode on VDD; the
 * tail mirrors it 4:1 (12 nA, 6 nA a side): 15 nA in all at tt 1.2 V.
