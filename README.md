@@ -27,7 +27,8 @@ VSS ───────────┴─────────────�
 ## Results
 
 Every figure below is from the schematic netlists (with junction areas and estimated wire loads),
-from the run `signoff run signoff/baivolt.toml` at the corner named. The corners are tt (1.2 V,
+from the run `signoff run signoff/baivolt.toml` (as `make test` runs it) at the corner named;
+the op figures at ss and ff, which no row judges, are from the same run's op bench. The corners are tt (1.2 V,
 27 C), ss (1.1 V, 0 C, resistors and capacitors high) and ff (1.8 V, 70 C, low).
 
 | row | limit | tt | ss | ff |
@@ -36,7 +37,7 @@ from the run `signoff run signoff/baivolt.toml` at the corner named. The corners
 | supply current (idd) | at most 60 nA at tt | 28.96 nA | 22.51 nA | 40.13 nA |
 | Vref change, VDD 1.1 to 1.8 V (line) | at most 2000 uV | 35.5 uV | 58.9 uV | 27.0 uV |
 | rejection at 100 Hz, 1.1 V (psrr) | at least 35 dB; 50 dB at tt (stretch) | 67.7 dB | 65.7 dB | 69.4 dB |
-| temperature coefficient, box, 0 to 70 C (tc) | at most 200 ppm/C; 100 at tt (stretch) | 30.9 ppm/C | 24.0 ppm/C | 32.1 ppm/C |
+| temperature coefficient, box, 0 to 70 C (tc) | at most 200 ppm/C; 100 at tt (stretch) | 31.5 ppm/C | 22.5 ppm/C | 32.2 ppm/C |
 | spread, sigma/mean, 100 samples at tt (spread) | at most 1.667 % | 0.69 % | | |
 | start-up, 100 us ramp to 1.1 / 1.8 V (startup) | at most 5000 us | 1883 / 1984 us | 2313 / 2373 us | 1393 / 1528 us |
 | start-up, 10 ms ramp (startup_slow, own row) | at most 15000 us from the ramp's start | | 10561 us | 10412 us |
