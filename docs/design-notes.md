@@ -3,7 +3,9 @@
 These notes keep what went wrong while the first cut was built, why, and what was changed. Each
 figure names the run that gave it. Runs marked "bench run" were single benches run with
 `signoff sim signoff/baivolt.toml BENCH --corner C` on the netlist of that time, on the schematic;
-their folders were not kept. The last section holds the saturation listing of the current netlist.
+their folders were not kept. Figures of the present netlist that name no other run are from the
+run `signoff run signoff/baivolt.toml` whose table is in the README. The last section holds the
+saturation listing of the present netlist.
 
 ## Where the design departs from the plan
 
@@ -16,8 +18,8 @@ their folders were not kept. The last section holds the saturation listing of th
   one cell gives about 0.15 V. The layout has to draw two isolated p-wells (V1 and VREF) and the
   deep n-well around them.
 - **The pre-regulator's mirror ratio k is 6, not about 3.** With k = 3 the rejection at ss 1.1 V
-  was 38 dB in the pre-regulator's own test bench with an ideal load, too close to the 35 dB
-  limit. At k = 6 the phase margin is still 75 to 78 degrees (row pm_preg), because Md and Mx
+  was 38 dB in a block bench of bv_preg with stand-in loads (not kept), too close to the 35 dB
+  limit. At k = 6 the phase margin is still 74 to 77 degrees (row pm_preg), because Md and Mx
   keep small gates.
 - **Me's body is on its source**, which needs a deep n-well as well. With its body on VSS, VREG
   spread over corners beyond the window the core and generator can use.
@@ -29,12 +31,12 @@ their folders were not kept. The last section holds the saturation listing of th
 ### Generator current not defined in weak inversion
 The first bv_igen had Nd/Nr = 16/12 units for the diode Mrd and the resistor device Mr, both close
 to weak inversion. A change of one unit in Nr doubled the current, and a 2 % mirror error moved it
-by 12 % (bench run op at tt, with mirror offsets inserted by hand in the netlist). This is the
+by 12 % (bench run op at tt, with mirror offsets inserted in a copy of the netlist). This is the
 second review's case 1 in practice. The fix was the full Oguey form with Mr and Mrd well out of
 weak inversion, made of minimum-width lvt units of L = 80 um in all (Nd = 13, Nr = 8 of them),
 and composite mirror units with four times the area. The current's spread under mismatch went
-from 13 to 17 % to 7 % (24 samples) and is now 8.3 % over 100 samples (row igen_spread, make
-mismatch SEED=1, tt).
+from 13 to 17 % to 7 % (24 samples) and is now 8.5 % over 100 samples (row igen_spread,
+the sign-off run at tt).
 
 ### Wrong body on the self-cascode device
 In the first netlist XMN2's body was tied to its source node X. The current came out at 2.5 nA
@@ -86,12 +88,20 @@ The follower was built as a block of its own. Single long pair and mirror device
 of loop gain, because in the kit's long bins a single device's gm/gds hardly grows with L. Stacks
 of eight L = 5 um units give 52 dB at tt. The first mirror was oversized and its pole cost phase,
 so it was made smaller. Its mismatch bench first reused one seed for every sample, which was fixed
-before the offset figure (sigma 0.82 mV over 200 samples, follower alone at tt) was taken.
+before the offset figure (sigma 0.82 mV over 200 samples, a block bench of the follower alone at tt, not kept) was taken.
 
 ### Mb's drain-end unit under vdsat + 2 VT
 With each Mb a stack of two L = 20 um units in series, the unit at the drain end had only
 0.083 V across it, 1.6 VT over vdsat at tt and 1.15 VT at ff 70 C (bench run sat). Every core
 device is now four parallel units, so the whole cell output is across each Mb unit.
+
+### Temperature coefficient that moved with the nodeset
+After the core change, tc at tt gave 36.7 ppm/C with the old nodesets and 30.9 ppm/C with new
+ones (bench runs tc at tt), although both runs passed the started-state check. The default relative
+tolerance of 1e-3 lets each operating point stop up to 0.3 mV short on a 0.3 V node, which is the
+size of the whole box. The tc deck now runs at reltol 1e-5, where the two nodesets agree within
+0.3 ppm/C at every corner (bench runs tc at tt, ss and ff). The line figure, from a transient, moved
+by 0.1 uV between reltol 1e-3 and 1e-4 and was left as it is.
 
 ## Saturation listing
 
