@@ -10,9 +10,7 @@ lsup vsl vdd_pin 5n
 xdut vdd_pin 0 vout baivolt
 cload vout 0 5p
 
-* KLU, and a 10 uV node tolerance: the zero-current nodes of the stacks otherwise hold the
-* step at tens of ns before start-up; figures are unchanged at this tolerance (op, tt)
-.options klu vntol=1e-5
+.include $ROOT/benches/options.inc
 .control
 set num_threads=1
 set wr_singlescale

@@ -13,9 +13,7 @@ cload vout 0 5p
 vinj vinn vout dc 0 ac 1
 iinj 0 vinn dc 0 ac 0
 
-* KLU, and a 10 uV node tolerance: the zero-current nodes of the stacks otherwise hold the
-* step at tens of ns before start-up; figures are unchanged at this tolerance (op, tt)
-.options klu vntol=1e-5
+.include $ROOT/benches/options.inc
 .control
 set num_threads=1
 set wr_singlescale

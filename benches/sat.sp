@@ -10,8 +10,7 @@ lsup vsl vdd_pin 5n
 xdut vdd_pin 0 vout baivolt
 cload vout 0 5p
 
-* KLU, and a 10 uV node tolerance, as in every bench
-.options klu vntol=1e-5
+.include $ROOT/benches/options.inc
 .control
 set num_threads=1
 set wr_singlescale
@@ -19,8 +18,9 @@ set wr_vecnames
 op
 wrdata sat_op.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) v(xdut.xo.vref) v(xdut.xo.xcore.v1) v(xdut.xo.ic1) v(xdut.xo.ic2) v(xdut.xo.xbuf.t) v(xdut.xo.xbuf.g)
 * The devices meant saturated. In a series stack only the unit at the drain end is (the others
-* are pieces of one long channel); the core's units are all in parallel and all listed; Mr works in triode by design; the start-ups' devices are off
-* or at zero VDS once started, and are not listed.
+* are pieces of one long channel); the core's units are all in parallel and all listed. Mr works
+* in triode by design, and the start-ups' devices are off or at zero VDS once started: none of
+* them is listed.
 foreach d xpreg.xmp1.msky130_fd_pr__pfet_01v8_lvt xpreg.xmp2.msky130_fd_pr__pfet_01v8_lvt xpreg.xmp3.msky130_fd_pr__pfet_01v8_lvt xpreg.xmp4.msky130_fd_pr__pfet_01v8_lvt xpreg.xmp5.msky130_fd_pr__pfet_01v8_lvt xpreg.xmp6.msky130_fd_pr__pfet_01v8_lvt
 echo saturated $d
 show m.xdut.xo.$d : vds vdsat

@@ -9,11 +9,10 @@ lsup vsl vdd_pin 5n
 xdut vdd_pin 0 vout baivolt
 cload vout 0 5p
 
-* KLU, and a 10 uV node tolerance: the zero-current nodes of the stacks otherwise hold the
-* step at tens of ns before start-up; figures are unchanged at this tolerance (op, tt)
 * reltol 1e-5: the default 1e-3 lets each operating point stop 0.3 mV short on a 0.3 V node,
-* which moved tc_ppm by 6 ppm/C with another nodeset; at 1e-5 two nodesets agree within 0.3
-.options klu vntol=1e-5 reltol=1e-5
+* which moved tc_ppm by 6 ppm/C with another nodeset; at 1e-5 two nodesets agree within 0.3 ppm/C
+.include $ROOT/benches/options.inc
+.options reltol=1e-5
 .control
 set num_threads=1
 set wr_singlescale

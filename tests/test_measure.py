@@ -259,12 +259,14 @@ def test_stuck_start_up_gives_no_figure(tmp_path, capsys):
 SAT_CASE = os.path.join(os.path.dirname(__file__), "cases", "sat")
 
 
+def sat_log():
+    """The test input in the form of the deck's run.log: ngspice's `show` of two devices."""
+    return open(os.path.join(SAT_CASE, "show_listing.txt")).read()
+
+
 def run_sat(tmp_path, log_text=None):
-    for name in ("run.log", "sat_op.dat"):
-        text = open(os.path.join(SAT_CASE, name)).read()
-        if name == "run.log" and log_text is not None:
-            text = log_text
-        write(tmp_path / name, text)
+    write(tmp_path / "run.log", sat_log() if log_text is None else log_text)
+    write(tmp_path / "sat_op.dat", open(os.path.join(SAT_CASE, "sat_op.dat")).read())
     cwd = os.getcwd()
     os.chdir(tmp_path)
     try:
@@ -288,7 +290,7 @@ def test_sat_known_margins_and_worst_device(tmp_path, capsys):
 
 
 def test_sat_worst_device_in_the_other_order(tmp_path, capsys):
-    text = open(os.path.join(SAT_CASE, "run.log")).read()
+    text = sat_log()
     first, second = text.split("\nsaturated ")[1:3]
     head = text.split("\nsaturated ")[0]
     swapped = head + "\nsaturated " + second + "\nsaturated " + first
@@ -305,8 +307,7 @@ def test_sat_worst_device_in_the_other_order(tmp_path, capsys):
     (lambda text: text.replace("saturated ", "listed "), "no devices"),
 ])
 def test_sat_rejects_a_garbled_log(tmp_path, capsys, change, message):
-    text = open(os.path.join(SAT_CASE, "run.log")).read()
-    assert run_sat(tmp_path, change(text)) == 1
+    assert run_sat(tmp_path, change(sat_log())) == 1
     captured = capsys.readouterr()
     assert "sat_margin_vt" not in captured.out
     assert message in captured.err

@@ -54,7 +54,8 @@ the op figures at ss and ff, which no row judges, are from the same run's op ben
 
 Spread is sigma over mean of 100 fixed-seed mismatch samples of the op bench at tt, the
 follower's offset included. The figures not yet met, and the parts not yet built, are in
-`signoff/pending`, which `make test` prints.
+`signoff/pending`, which `make test` prints. Output noise is not reported yet; it will come from
+`.noise`, labelled as such, with the datasheet.
 
 ## Use
 

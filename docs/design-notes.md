@@ -23,7 +23,7 @@ saturation listing of the present netlist.
   keep small gates.
 - **Me's body is on its source**, which needs a deep n-well as well. With its body on VSS, VREG
   spread over corners beyond the window the core and generator can use.
-- **The pre-regulator draws about 10 nA**, against 9 nA in the plan's budget; the total at tt is
+- **The pre-regulator draws about 10 nA** (block bench of bv_preg, not kept), against 9 nA in the plan's budget; the total at tt is
   29 nA, well inside the limit of 60 nA.
 
 ## Failures and fixes
@@ -60,7 +60,8 @@ of 10 uV (vntol=1e-5) and the KLU solver brought it to 22 s with the same figure
 digits (bench runs op and startup at tt, before and after).
 
 ### Nested positive loop in the open-loop netlist
-The generator's current rises with VREG (about 0.6 per volt in ln I). With the generator on VREG
+The generator's current rises with VREG (about 0.6 per volt in ln I, from a block bench of the
+generator with VREG swept, not kept). With the generator on VREG
 in baivolt_open, breaking VFB left a second, positive loop through Ms and Mp closed, and Tian's
 method reported positive feedback (|T| of 24.5 at -180 degrees, bench run pm_preg at tt). In
 baivolt_open the generator and its start-up now sit on VFB, the rail as the loads see it, so the
@@ -94,6 +95,11 @@ before the offset figure (sigma 0.82 mV over 200 samples, a block bench of the f
 With each Mb a stack of two L = 20 um units in series, the unit at the drain end had only
 0.083 V across it, 1.6 VT over vdsat at tt and 1.15 VT at ff 70 C (bench run sat). Every core
 device is now four parallel units, so the whole cell output is across each Mb unit.
+
+### Measurement script in the wrong folder
+signoff starts a bench's post step in the project's root, not in the run's folder, so
+measure.py found no table and every bench failed (bench run line at tt). The script now moves to
+$SIGNOFF_DIR, the run's folder that signoff sets, before it reads anything.
 
 ### Temperature coefficient that moved with the nodeset
 After the core change, tc at tt gave 36.7 ppm/C with the old nodesets and 30.9 ppm/C with new
