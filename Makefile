@@ -1,7 +1,9 @@
 # Baivolt: benches through signoff, the project's tests, and the documents' plots.
 
 CONFIG  := signoff/baivolt.toml
-BENCHES := op line tc psrr startup startup_slow pm_buf pm_preg sat
+BENCHES := op line line_step tc psrr startup startup_slow pm_buf pm_preg sat
+DRAWN   := bv_core bv_igen bv_su_igen
+CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_high,ff_cold_high
 CORNERS := tt ss ff
 CORNER  ?= tt
 TEMP    ?=
@@ -13,7 +15,7 @@ SIM     := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tt corners mismatch psrr startup saturation test layout model-check tools corner-name
+.PHONY: all tt corners crossings mismatch psrr startup saturation test layout layout-picture model-check tools corner-name
 
 all: tt
 
@@ -32,13 +34,22 @@ tt: tools
 	@echo; cat build/tt/spec/table.md
 
 # op, line and tc at each corner, ending in the corner table
-corners: tools
+corners: tools layout
 	@mkdir -p build
 	$(SIM) op line tc --corner tt,ss,ff --samples 0 --out build/corners | tee build/corners.log
 	@$(PYTHON) scripts/corner_table.py build/corners.log
 
+# 100 mismatch samples of op at tt, then sigma/mean, 3 sigma, the worst sample and any that
+# did not start
 mismatch: tools
 	$(SIM) op --corner tt --samples 100 --seed $(SEED) --out build/mismatch
+	$(PYTHON) scripts/mismatch_summary.py build/mismatch tt
+
+# The shortest bench of each block at the crossings of the ranges (crossings/, not run in CI)
+crossings: tools layout
+	signoff sim crossings/baivolt_crossings.toml op sat pm_preg pm_buf startup line_step \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
+	@echo; cat build/crossings/spec/table.md
 
 psrr: tools
 	$(SIM) psrr --corner tt --at vdd=$(VDD) --out build/psrr
@@ -52,13 +63,22 @@ saturation: tools
 	$(SIM) sat --corner ss,ff --samples 0 --out build/saturation
 	@for corner in ss ff; do echo; echo "$$corner:"; cat build/saturation/spec/sat/$$corner/sat_listing.txt; done
 
-test: tools
+# The measurement tests, the drawn blocks built from their scripts, then every configuration
+# in signoff/ (each drawn block alone, then the whole circuit)
+test: tools layout
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending, open items:"; cat signoff/pending; echo
+	@for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 
+# Draw and extract bv_core, bv_igen and bv_su_igen; print their areas and wiring capacitance
 layout:
-	@echo "make layout: the core's layout is not built yet"; exit 1
+	@mkdir -p build/layout
+	bash scripts/layout.sh | tee build/layout/summary.txt
+
+# The picture of the drawn core in doc/ (generated; committed with its script)
+layout-picture: layout
+	$${PYTHON_EXE:?PYTHON_EXE not set: it names the Python with the klayout module} scripts/layout_png.py
 
 model-check:
 	@echo "make model-check: the model is not built yet"; exit 1

@@ -3,12 +3,14 @@
 
 Run as the post step of a bench: `python3 benches/measure.py BENCH`. It reads the tables in
 $SIGNOFF_DIR, the run's folder that signoff sets, or else in the current folder.
-It prints `name = number` lines only for a circuit that passed its started-state check, and
-exits non-zero, with the reason on stderr, for a missing or garbled table or a circuit that is
-off or stuck.
+It prints `name = number` lines only for a circuit that passed its started-state check. A
+circuit that is off, stuck or still starting gets no figure and its reason on stderr, with exit
+status 0 (the run is sound; the row fails for want of its figure). A missing or garbled table
+exits non-zero.
 """
 
 import cmath
+import json
 import math
 import os
 import sys
@@ -33,6 +35,10 @@ FLAT_BAND = 0.002     # ... within 0.2 % of the final value
 
 class BenchError(Exception):
     """A table that is missing or garbled, or a circuit in a wrong state."""
+
+
+class NotStarted(BenchError):
+    """A circuit that is off, stuck or still starting: no figure, and no broken run."""
 
 
 # Tables
@@ -86,8 +92,63 @@ def column(table, name, path="table"):
 
 # Started state
 
-def check_started(state):
-    """Return the list of reasons why a state (a dict of node voltages) is not a started one."""
+# Running values: the follower's bias-sink current (a copy of the generator's unit current) and
+# VOUT of the started circuit against temperature, for each process, from the file that
+# scripts/running_values.py writes. A circuit off them by more than these shares is still
+# starting or stuck half-way, even with every window above met.
+RUNNING_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "running_values.json")
+RUNNING_BANDS = {"ibias": 0.40, "vout": 0.03}
+
+
+def load_running(path=None):
+    path = RUNNING_FILE if path is None else path
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: missing")
+    with open(path) as handle:
+        try:
+            data = json.load(handle)
+        except ValueError as error:
+            raise BenchError(f"{path}: {error}") from None
+    return data["processes"]
+
+
+def running_values(process, temperature, table=None):
+    """Running ibias (A) and vout (V) at a process and temperature, linear between the points."""
+    processes = load_running() if table is None else table
+    if process not in processes:
+        raise BenchError(f"no running values for process '{process}'")
+    points = processes[process]
+    temperatures = points["temp"]
+    if not temperatures[0] - 1e-9 <= temperature <= temperatures[-1] + 1e-9:
+        raise BenchError(f"{temperature:g} C outside the running values' "
+                         f"{temperatures[0]:g} to {temperatures[-1]:g} C")
+    result = {}
+    for name in RUNNING_BANDS:
+        values = points[name]
+        for index in range(1, len(temperatures)):
+            if temperature <= temperatures[index] + 1e-9:
+                low, high = temperatures[index - 1], temperatures[index]
+                fraction = (temperature - low) / (high - low)
+                result[name] = values[index - 1] + fraction * (values[index] - values[index - 1])
+                break
+    return result
+
+
+def corner_conditions():
+    """Process and temperature of this run, from the variables that signoff sets."""
+    process = os.environ.get("SIGNOFF_PROCESS")
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if not process or temperature is None:
+        raise BenchError("SIGNOFF_PROCESS or SIGNOFF_TEMP not set: no running values to check against")
+    try:
+        return process, float(temperature)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP '{temperature}' is not a number") from None
+
+
+def check_started(state, running):
+    """Return the list of reasons why a state (a dict of node voltages and the bias current) is
+    not a started one, against the running values of its process and temperature."""
     faults = []
     for name, (low, high) in WINDOWS.items():
         if name not in state:
@@ -99,13 +160,21 @@ def check_started(state):
             faults.append(f"{name} kick not recorded")
         elif state[role] > KICK_OFF_V:
             faults.append(f"{name} kick on: gate {state[role]:.4f} V")
+    for name, band in RUNNING_BANDS.items():
+        if name not in state:
+            faults.append(f"{name} not recorded")
+        elif abs(state[name] - running[name]) > band * abs(running[name]):
+            faults.append(f"{name} = {state[name]:.4g}, more than {band:.0%} off its running "
+                          f"value {running[name]:.4g}")
     return faults
 
 
-def require_started(state, where):
-    faults = check_started(state)
+def require_started(state, where, temperature=None):
+    process, corner_temperature = corner_conditions()
+    running = running_values(process, corner_temperature if temperature is None else temperature)
+    faults = check_started(state, running)
     if faults:
-        raise BenchError(f"{where}: not a started circuit: " + "; ".join(faults))
+        raise NotStarted(f"{where}: not a started circuit: " + "; ".join(faults))
 
 
 # Started-state nodes, by the end of their hierarchical name: the same table serves the
@@ -135,6 +204,7 @@ def node_column(table, tail, path):
 def rows_as_states(table, path):
     """Each row of a table as a state dict, for benches that check every point."""
     columns = {role: node_column(table, tail, path) for role, tail in STATE_NODES.items()}
+    columns["ibias"] = column(table, "ibias", path)
     count = len(columns["vreg"])
     return [{role: values[index] for role, values in columns.items()} for index in range(count)]
 
@@ -327,7 +397,7 @@ def bench_tc():
     if min(temperatures) > 0.0 + 1e-9 or max(temperatures) < 70.0 - 1e-9:
         raise BenchError(f"{path}: sweep does not reach 0 and 70 C")
     for temperature, state in zip(temperatures, rows_as_states(table, path)):
-        require_started(state, f"{path} at {temperature:g} C")
+        require_started(state, f"{path} at {temperature:g} C", temperature)
     vout = node_column(table, "vout", path)
     figure("tc_ppm", box_tc_ppm(temperatures, vout))
     figure("vref_min_v", min(vout))
@@ -417,6 +487,8 @@ def read_show(path):
     with open(path) as handle:
         for line in handle:
             fields = line.split()
+            if fields == ["all", "devices"]:
+                break
             if len(fields) == 2 and fields[0] == "saturated":
                 name = fields[1].split(".msky130")[0]
                 if name in devices:
@@ -435,6 +507,96 @@ def read_show(path):
     return devices
 
 
+# Drawn blocks: their extracted devices are renumbered (X0, X1, ...), so the ones meant saturated
+# are picked from the simulated netlist by their nets. In the generator: the drain-end unit of
+# each mirror branch and of the self-cascode pair (a terminal on a branch net) and the diode
+# stack's top unit (drain and gate on VR); Mr's units work in triode. In the core: every device
+# but the shorted dummies.
+DRAWN_INSTANCES = {"bv_igen": "xigen", "bv_core": "xcore"}
+IGEN_BRANCH_NETS = {"vbn", "vbp", "vr", "ic1", "ic2"}
+
+
+def drawn_saturated(path):
+    """{instance path: label} of the drawn blocks' devices meant saturated, from cells.spice."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: missing")
+    chosen = {}
+    block = None
+    found = set()
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].lower() == ".subckt" and len(fields) > 1:
+                block = fields[1] if fields[1] in DRAWN_INSTANCES else None
+                if block:
+                    found.add(block)
+                continue
+            if fields[0].lower() == ".ends":
+                block = None
+                continue
+            if block is None or not fields[0].upper().startswith("X") or len(fields) < 6:
+                continue
+            drain, gate, source, model = (fields[1].lower(), fields[2].lower(), fields[3].lower(),
+                                          fields[5])
+            if "fet" not in model:
+                continue
+            if block == "bv_core":
+                meant = not (drain == source or drain == gate == source)
+            elif "lvt" in model and model.startswith("sky130_fd_pr__nfet"):
+                meant = gate == "vr" and "vr" in (drain, source)
+            else:
+                meant = bool({drain, source} & IGEN_BRANCH_NETS)
+            if meant:
+                nets = [net for net in (drain, source) if net not in ("vss", "vreg")
+                        and not net.startswith("net_")]
+                chosen[f"{DRAWN_INSTANCES[block]}.{fields[0].lower()}"] = "/".join(nets) or drain
+    missing = set(DRAWN_INSTANCES) - found
+    if missing:
+        raise BenchError(f"{path}: no subcircuit {', '.join(sorted(missing))}")
+    return chosen
+
+
+def read_show_all(path):
+    """{instance path: {"vds", "vdsat"}} from ngspice's `show all : vds vdsat` after the line
+    'all devices' of a run.log. Names are cut to the column's width: the instance path is what
+    stands before the last dot."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: missing")
+    devices = {}
+    names = []
+    inside = False
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields == ["all", "devices"]:
+                inside = True
+                continue
+            if not inside or not fields:
+                continue
+            if fields[0] == "device":
+                names = []
+                if not fields[1].startswith("m."):
+                    continue  # capacitors and sources: no vds
+                for name in fields[1:]:
+                    parts = name.split(".")
+                    if len(parts) < 4 or parts[0] != "m" or not (parts[-1] == "" or parts[-1].startswith("m")):
+                        raise BenchError(f"{path}: device name '{name}' not understood (cut short?)")
+                    names.append(".".join(parts[1:-1]))
+            elif fields[0] in ("vds", "vdsat") and names:
+                if len(fields) != len(names) + 1:
+                    raise BenchError(f"{path}: {len(fields) - 1} values of {fields[0]} for {len(names)} devices")
+                for name, field in zip(names, fields[1:]):
+                    try:
+                        devices.setdefault(name, {})[fields[0]] = float(field)
+                    except ValueError:
+                        raise BenchError(f"{path}: '{field}' is not a number") from None
+    if not inside:
+        raise BenchError(f"{path}: no listing of all devices")
+    return devices
+
+
 def read_temperature(log="run.log"):
     """The analysis temperature from ngspice's 'Doing analysis at TEMP = T and TNOM = ...' line."""
     if not os.path.exists(log):
@@ -450,6 +612,12 @@ def read_temperature(log="run.log"):
 def bench_sat():
     table = read_state("sat_op.dat")
     devices = read_show("run.log")
+    every = read_show_all("run.log")
+    for instance, label in drawn_saturated("cells.spice").items():
+        values = every.get("xdut.xo." + instance)
+        if values is None or set(values) != {"vds", "vdsat"}:
+            raise BenchError(f"run.log: no vds and vdsat of the drawn device {instance}")
+        devices[f"{instance}[{label}]"] = values
     vt = BOLTZMANN_OVER_Q * (read_temperature() + 273.15)
     rows = sorted((abs(values["vds"]) - abs(values["vdsat"]), name, values) for name, values in devices.items())
     with open("sat_listing.txt", "w") as handle:
@@ -467,9 +635,84 @@ def last_state_column(table, tail):
     return node_column(table, tail, "sat_op.dat")[-1]
 
 
+STEP_SLEW_V_PER_S = 20e3   # line_step: a supply edge moves faster than 20 V/ms
+STEP_MIN_V = 0.05          # line_step: an edge moves the supply by more than this
+STEP_MERGE_S = 20e-6      # line_step: fast points this close are one edge
+STEP_BEFORE_S = 0.5e-3     # line_step: the value before an edge is the mean over this window
+STEP_BAND = 0.01           # line_step: back within 1 % of the value before the edge
+STEP_EDGES = ((1.1, 1.8), (1.8, 1.1), (1.2, 1.3), (1.3, 1.2))
+
+
+def supply_edges(times, supply):
+    """(start, stop) index pairs of the fast supply edges, in time order. Fast points closer than
+    STEP_MERGE_S belong to one edge: the pin rings for a few microseconds after an edge."""
+    fast = [index for index in range(1, len(times))
+            if abs((supply[index] - supply[index - 1]) / (times[index] - times[index - 1]))
+            > STEP_SLEW_V_PER_S]
+    edges = []
+    for index in fast:
+        if edges and times[index - 1] - times[edges[-1][1]] < STEP_MERGE_S:
+            edges[-1][1] = index
+        else:
+            edges.append([index - 1, index])
+    return [tuple(edge) for edge in edges if abs(supply[edge[1]] - supply[edge[0]]) > STEP_MIN_V]
+
+
+def step_response(times, values, edge_time, end_time, before):
+    """Peak deviation from before, and the time after edge_time of the last exit from the band.
+
+    Returns (peak, recovery); recovery is 0 when the value never leaves the band. A value still
+    outside the band at end_time gives an error: it did not come back within the hold.
+    """
+    limit = STEP_BAND * abs(before)
+    window = [(time, value) for time, value in zip(times, values) if edge_time <= time <= end_time]
+    if len(window) < 3:
+        raise BenchError(f"no points after the edge at {edge_time * 1e3:g} ms")
+    if abs(window[-1][1] - before) > limit:
+        raise BenchError(f"not back within {STEP_BAND:.0%} by {(end_time - edge_time) * 1e3:g} ms "
+                         f"after the edge at {edge_time * 1e3:g} ms")
+    peak = max(abs(value - before) for _, value in window)
+    recovery = 0.0
+    for (time_a, value_a), (time_b, value_b) in zip(window, window[1:]):
+        outside_a, outside_b = abs(value_a - before), abs(value_b - before)
+        if outside_a > limit >= outside_b:
+            fraction = (outside_a - limit) / (outside_a - outside_b)
+            recovery = time_a + fraction * (time_b - time_a) - edge_time
+    return peak, recovery
+
+
+def bench_line_step():
+    path = "line_step.dat"
+    table = read_table(path)
+    states = rows_as_states(table, path)
+    times = column(table, "time", path)
+    supply = node_column(table, "vdd_pin", path)
+    vout = node_column(table, "vout", path)
+    edges = supply_edges(times, supply)
+    if len(edges) != len(STEP_EDGES):
+        raise BenchError(f"{path}: {len(edges)} supply edges, expected {len(STEP_EDGES)}")
+    worst = 0.0
+    for number, ((start, stop), (low, high)) in enumerate(zip(edges, STEP_EDGES), start=1):
+        if abs(supply[start] - low) > 0.02 or abs(supply[stop] - high) > 0.02:
+            raise BenchError(f"{path}: edge {number} runs {supply[start]:.3f} to {supply[stop]:.3f} V,"
+                             f" expected {low} to {high} V")
+        edge_time = times[start]
+        end_index = edges[number][0] if number < len(edges) else len(times) - 1
+        require_started(states[start], f"{path} before edge {number}")
+        require_started(states[end_index], f"{path} at the end of edge {number}'s hold")
+        before = window_mean(times, vout, edge_time - STEP_BEFORE_S, edge_time)
+        peak, recovery = step_response(times, vout, edge_time, times[end_index], before)
+        name = f"{'up' if high > low else 'down'}{round(abs(high - low) * 10)}"
+        figure(f"peak_{name}_mv", peak * 1e3)
+        figure(f"recovery_{name}_us", recovery * 1e6)
+        worst = max(worst, recovery)
+    figure("recovery_us", worst * 1e6)
+
+
 BENCHES = {
     "op": bench_op,
     "line": bench_line,
+    "line_step": bench_line_step,
     "tc": bench_tc,
     "psrr": bench_psrr,
     "psrr_sweep": bench_psrr_sweep,
@@ -488,6 +731,9 @@ def main(argv):
     try:
         os.chdir(os.environ.get("SIGNOFF_DIR", "."))
         BENCHES[argv[1]]()
+    except NotStarted as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 0
     except BenchError as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,9 @@ vsup vsrc 0 pwl(0 0 100u {vdd})
 rsup vsrc vsl 10
 lsup vsl vdd_pin 5n
 
-xdut vdd_pin 0 vout baivolt
+* the closed circuit, with the generator start-up's ground through an ammeter
+xdut vdd_pin 0 vout vreg vreg vout vssu baivolt_open
+vsu vssu 0 0
 cload vout 0 5p
 
 .include $ROOT/benches/options.inc
@@ -15,16 +17,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * device currents exist in a transient only when saved by name
-save v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.ic2) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) v(xdut.xo.xigen.vr) i(vsup)
-save @m.xdut.xo.xigen.xmn1.xm11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xo.xigen.xmn1.xm21.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xo.xsui.xmk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xo.xsup.xmk.msky130_fd_pr__nfet_01v8[id]
+save v(vout) v(vdd_pin) v(vreg) v(xdut.vbn) v(xdut.ic2) v(xdut.xsui.kick) v(xdut.xsup.kick) v(xdut.xigen.vr) i(vsup) i(vsu)
+save @m.xdut.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xpreg.xms1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpreg.xms2.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xpreg.xms3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpreg.xms4.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xsup.xmk.msky130_fd_pr__nfet_01v8[id]
 tran 20u 15m 0 20u
 let idd = -i(vsup)
-* the generator's highest stack is the gate of Mr, VR; its current is XMN1's, two paths
-let gen_top = v(xdut.xo.xigen.vr)
-let igen = @m.xdut.xo.xigen.xmn1.xm11.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xo.xigen.xmn1.xm21.msky130_fd_pr__nfet_01v8[id]
-let i_su_igen = @m.xdut.xo.xsui.xmk.msky130_fd_pr__nfet_01v8[id]
-let i_su_preg = @m.xdut.xo.xsup.xmk.msky130_fd_pr__nfet_01v8[id]
-wrdata op.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.ic2) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) idd gen_top igen i_su_igen i_su_preg
+* the generator's highest stack is the gate of Mr, VR
+let gen_top = v(xdut.xigen.vr)
+* the generator's unit current as its six unit sinks on VBN copy it (follower bias, pre-regulator)
+let igen = (@m.xdut.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xpreg.xms1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xpreg.xms2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xpreg.xms3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xpreg.xms4.msky130_fd_pr__nfet_01v8[id]) / 6
+let ibias = (@m.xdut.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]) / 2
+let i_su_igen = i(vsu)
+let i_su_preg = @m.xdut.xsup.xmk.msky130_fd_pr__nfet_01v8[id]
+wrdata op.dat v(vout) v(vdd_pin) v(vreg) v(xdut.vbn) v(xdut.ic2) v(xdut.xsui.kick) v(xdut.xsup.kick) idd gen_top igen ibias i_su_igen i_su_preg
 .endc
 .end

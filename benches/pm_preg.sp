@@ -6,7 +6,7 @@ vsup vsrc 0 {vdd}
 rsup vsrc vsl 10
 lsup vsl vdd_pin 5n
 
-xdut vdd_pin 0 vout vreg vfb vout baivolt_open
+xdut vdd_pin 0 vout vreg vfb vout 0 baivolt_open
 cload vout 0 5p
 
 * injection at the break from VREG (driver) to VFB (sense)
@@ -19,7 +19,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata pm_op.dat v(vout) v(vdd_pin) v(vreg) v(xdut.vbn) v(xdut.xsui.kick) v(xdut.xsup.kick)
+* the generator's current as the follower's two bias sinks copy it, for the started-state check
+let ibias = (@m.xdut.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]) / 2
+wrdata pm_op.dat v(vout) v(vdd_pin) v(vreg) v(xdut.vbn) v(xdut.xsui.kick) v(xdut.xsup.kick) ibias
 ac dec 20 0.1 10meg
 wrdata pm_voltage.dat v(vfb) i(vinj)
 alter @vinj[acmag] = 0

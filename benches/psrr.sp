@@ -15,7 +15,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata psrr_op.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick)
+* the generator's current as the follower's two bias sinks copy it, for the started-state check
+let ibias = (@m.xdut.xo.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xo.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]) / 2
+wrdata psrr_op.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) ibias
 ac dec 20 1 1meg
 wrdata psrr.dat v(vout) v(vdd_pin)
 .endc

@@ -2,12 +2,18 @@
 """Corner table of Baivolt: Vref, TC, line change and supply current at each corner.
 
 Reads the log of `signoff sim ... op line tc --corner tt,ss,ff` (the lines "BENCH CORNER: name=value,
-...") and prints one row a corner. Every figure is from the schematic netlists, and is marked so.
-Exits non-zero when a corner lacks one of the four figures.
+...") and prints one row a corner, each marked with the netlists it ran on: the blocks that
+signoff/baivolt.toml gives a layout are extracted, the rest schematic. Then the drawn blocks'
+areas, from build/layout/summary.txt (written by make layout). Exits non-zero when a corner
+lacks one of the four figures.
 """
 
+import os
 import re
 import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 COLUMNS = (
@@ -35,6 +41,13 @@ def read_figures(path):
     return figures
 
 
+def netlist_mark(config=os.path.join(ROOT, "signoff", "baivolt.toml")):
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    drawn = [cell["name"] for cell in cells if cell.get("layout")]
+    return "extracted " + ", ".join(drawn) + "; rest schematic" if drawn else "schematic"
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: corner_table.py LOG", file=sys.stderr)
@@ -44,6 +57,8 @@ def main(argv):
     if not corners:
         print(f"corner_table.py: no figures in {argv[1]}", file=sys.stderr)
         return 1
+    mark = netlist_mark()
+    print(f"Run: the log {argv[1]}")
     print("| corner | " + " | ".join(f"{title} ({unit})" for title, _, _, unit, _ in COLUMNS) + " | netlist |")
     print("|---" * (len(COLUMNS) + 2) + "|")
     missing = []
@@ -56,10 +71,20 @@ def main(argv):
                 cells.append("missing")
             else:
                 cells.append(form.format(value))
-        print(f"| {corner} | " + " | ".join(cells) + " | schematic |")
+        print(f"| {corner} | " + " | ".join(cells) + f" | {mark} |")
     if missing:
         print("corner_table.py: missing " + ", ".join(missing), file=sys.stderr)
         return 1
+    summary = os.path.join(ROOT, "build", "layout", "summary.txt")
+    if not os.path.exists(summary):
+        print(f"corner_table.py: {summary} missing: run make layout for the areas", file=sys.stderr)
+        return 1
+    print()
+    print("Area of the drawn blocks (reported, gates nothing), from make layout:")
+    with open(summary) as handle:
+        for line in handle:
+            if " area " in line:
+                print("  " + " ".join(line.split()[:4]))
     return 0
 
 

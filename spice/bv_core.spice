@@ -9,7 +9,9 @@
 * unit under vdsat + 2 VT). Mb bodies on VSS. Fed by IC1 and IC2 from the generator, about 1.4 nA
 * each.
 
-.subckt bv_core IC1 IC2 VREF VSS
+.subckt bv_core IC1 IC2 VREF VSS WELL V1
+* WELL: the deep n-well under both Mt p-wells, biased from the rail. V1 is brought out for the
+* p-well junction estimate of the top level.
 * cell 1, from VSS to V1; Mt1's p-well is tied to V1
 XMT1a IC1 IC1 V1 V1 sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt1: lvt diode; W/L 4/11 in all sets the PTAT slope (tuned for zero TC at tt)
 XMT1b IC1 IC1 V1 V1 sky130_fd_pr__nfet_01v8_lvt w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mt1 unit 2: four units for matching area (44 um2)
@@ -30,8 +32,4 @@ XMB2c VREF IC2 V1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 p
 XMB2d VREF IC2 V1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mb2 unit 4
 * output filter
 XCref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF: holds VREF against the follower pair's gate charge; PM 62 -> 72 deg at tt
-* wire loads
-CwV1 V1 VSS 3f $ wire load estimate
-CwIC1 IC1 VSS 3f $ wire load estimate
-CwIC2 IC2 VSS 3f $ wire load estimate
 .ends bv_core

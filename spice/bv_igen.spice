@@ -80,8 +80,4 @@ XMD11 D10 VR D11 VSS bv_igen_r4 $ Mrd unit 11
 XMD12 D11 VR D12 VSS bv_igen_r4 $ Mrd unit 12
 XMD13 D12 VR VSS VSS bv_igen_r4 $ Mrd unit 13
 
-* wire loads
-CwVBP VBP VSS 10f $ wire load estimate: five mirror gates and the start-up's copy
-CwX X VSS 3f $ wire load estimate
-CwVR VR VSS 5f $ wire load estimate
 .ends bv_igen

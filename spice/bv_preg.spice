@@ -24,17 +24,22 @@ XMs2 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMs3 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 XMs4 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 * error current fold, 1:1
-XMx X X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.5: Vsg 0.46 V at ss 0 C leaves Me 0.22 V of VDS at 1.1 V
-XMi G X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mx; 8 um2 gates keep the X pole high (est. ~300 kHz)
+XMx X X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W/L 0.5: Vsg 0.46 V at ss 0 C leaves Me 0.22 V of VDS at 1.1 V; 72 um2 against mismatch, which moves I_e and VREG
+XMi G X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches Mx; at 72 um2 the X pole still sits several times above the UGF
 * error stage, VREG = Vgs(Me) + Vgs(Mdd) at I_e
-XMe X VFB N1 N1 sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.363 as=0.363 pd=3.08 ps=3.08 $ body on source (deep n-well); W sets VREG: 0.948 V ss 0 C, 0.863 tt, 0.751 ff 70 C
+XMe X VFB N1 N1 sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ body on source (deep n-well); W sets VREG: 0.948 V ss 0 C, 0.863 tt, 0.751 ff 70 C
 XMdd N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt near its threshold (3 nA/um): smallest TC for the second Vgs
 * rail decoupling
 XCreg VREG VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF: dominant pole, UGF 7 kHz; floor 5 pF
 * wire loads
 CwG G VSS 8f $ wire load estimate
 CwX X VSS 3f $ wire load estimate
-CwN N1 VSS 15f $ wire load estimate, with the isolated p-well to deep n-well junction
+CwN N1 VSS 5f $ wire load estimate
+* Me's isolated p-well: its deep n-well sits on the rail, not VDD, so the well junction couples
+* no supply into N1. The kit's pw2dn and ps2dn junction capacitance for a 10 x 25 um island, at
+* its reverse bias (0.48 V and 0.85 V) and process corner
+CJw N1 VREG {1e-12*(250*sw_pw_dnw_cj*pwr(1.817,-0.33982) + 70*3.743e-4*sw_func_pw_dnw_cj*pwr(1.898,-0.23357))}
+CJdn VSS VREG {1e-12*(600*sw_dnw_sub_cj*pwr(2.589,-0.49) + 100*8.1664e-4*sw_func_dnw_sub_cj*pwr(2.589,-0.20024))}
 CwS NS VSS 2f $ wire load estimate
 CwR VREG VSS 10f $ wire load estimate
 .ends bv_preg

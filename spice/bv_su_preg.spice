@@ -1,19 +1,27 @@
-* bv_su_preg: pre-regulator start-up. The supply ramp lifts KICK through Cc; XMk pulls G low
-* (pass device on, VREG follows VDD) until VBN is up; XMr1/XMr2 then hold KICK at VSS and
-* XMk is off (pA). No DC path once started.
-* The release is deliberately weak (half a unit): released early, at VREG ~0.55 V with VBN
-* partly up, the loop sits in a stuck state at ff 70 C (10 ms ramp): Mp's off-leakage feeds
+* bv_su_preg: pre-regulator start-up, a kick on G that only a loop at rest can fire.
+* The supply ramp lifts C through Cc; with VBN still at VSS, XMg passes C onto KICK and XMk pulls
+* G low (pass device on, VREG follows VDD) until VBN is up. The releases then hold C and KICK at
+* VSS. Once VBN is up, a supply edge that lifts C leaves XMg with VSG = C - VBN, under its
+* threshold, so the edge cannot reach KICK. No DC path once started.
+* The releases are deliberately weak (half a unit each): released early, at VREG ~0.55 V with
+* VBN partly up, the loop sits in a stuck state at ff 70 C (10 ms ramp): Mp's off-leakage feeds
 * the gated load and Me still out-draws the small I_b.
 
 .subckt bv_su_preg VDD VSS G VBN
-* supply coupling onto KICK
-XCc KICK VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: KICK ~0.9 VDD on a 100 us ramp, ~0.55 V on a 10 ms ramp
+* supply coupling onto C
+XCc C VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: C ~0.9 VDD on a 100 us ramp, ~0.55 V on a 10 ms ramp
+* gate of the kick: open while VBN is at VSS, shut by a started VBN
+XMg KICK VBN C VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt: passes C from 0.5 V up with VBN at VSS; W/L 1/48 keeps it under the releases' current with C 0.3 V above VBN; body on VDD deepens its threshold once started
 * kick, pulls G low
 XMk G KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ est. ~0.1 uA at KICK 0.55 V, far above Md (1.5 nA); L = 2: 1 pA off at ff 70 C 1.8 V
-* release, KICK to VSS once VBN is up: two generator units in series (I_U/2)
+* releases, C and KICK to VSS once VBN is up: two generator units in series (I_U/2) each
 XMr1 KICK VBN R1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak enough to hold KICK until VBN is fully up on a 10-30 ms ramp
 XMr2 R1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to clear KICK within ~1 ms after a 100 us ramp
+XMrc1 C VBN RC VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMr1, for C: clears a supply edge's charge off C in ~0.2 ms
+XMrc2 RC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMr2
 * wire loads
+CwC C VSS 2f $ wire load estimate
 CwK KICK VSS 2f $ wire load estimate
 CwR R1 VSS 1f $ wire load estimate
+CwRC RC VSS 1f $ wire load estimate
 .ends bv_su_preg

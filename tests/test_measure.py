@@ -198,11 +198,24 @@ def test_read_table_missing_file(tmp_path):
         measure.read_table(str(tmp_path / "none.dat"))
 
 
-GOOD = {"vreg": 0.85, "vbn": 0.42, "vout": 0.29, "kick_igen": 0.002, "kick_preg": 0.001}
+RUNNING_CASE = os.path.join(CASES, "running_values.json")
+
+
+@pytest.fixture(autouse=True)
+def running_case(monkeypatch):
+    """Every test reads the running values of the test input, at ff and 70 C unless it says."""
+    monkeypatch.setattr(measure, "RUNNING_FILE", RUNNING_CASE)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    monkeypatch.setenv("SIGNOFF_TEMP", "70")
+
+
+FF70 = {"ibias": 1.9e-9, "vout": 0.308}
+GOOD = {"vreg": 0.85, "vbn": 0.42, "vout": 0.308, "kick_igen": 0.002, "kick_preg": 0.001,
+        "ibias": 1.9e-9}
 
 
 def test_started_state_accepts_a_running_circuit():
-    assert measure.check_started(dict(GOOD)) == []
+    assert measure.check_started(dict(GOOD), FF70) == []
 
 
 @pytest.mark.parametrize("change", [
@@ -211,10 +224,51 @@ def test_started_state_accepts_a_running_circuit():
     {"vbn": 0.0},
     {"kick_igen": 0.3},                   # generator kick still on
     {"kick_preg": 0.6},                   # pre-regulator kick still on
+    {"ibias": 0.46 * 1.9e-9, "vout": 0.975 * 0.308},   # half-started: 46 % of the current
+    {"ibias": 1.5 * 1.9e-9},
+    {"vout": 0.96 * 0.308},
+    {"vout": 1.04 * 0.308},
 ])
 def test_started_state_rejects_stuck_circuits(change):
     state = dict(GOOD, **change)
-    assert measure.check_started(state) != []
+    assert measure.check_started(state, FF70) != []
+
+
+def test_half_started_generator_fails_and_started_one_passes():
+    """ff, 10 ms ramp, at 8.6 ms: every window met, both kicks off, the generator at 46 % of its
+    current and VOUT 2.5 % low. The same state with the running current passes."""
+    starved = dict(GOOD, vreg=0.706, ibias=0.46 * 1.9e-9, vout=0.975 * 0.308)
+    with pytest.raises(BenchError, match="ibias"):
+        measure.require_started(starved, "case")
+    measure.require_started(dict(starved, ibias=1.9e-9), "case")
+
+
+def test_running_values_interpolate_in_temperature():
+    assert measure.running_values("tt", 35.0) == pytest.approx({"ibias": 1.4e-9, "vout": 0.301})
+    assert measure.running_values("tt", 0.0) == pytest.approx({"ibias": 1.2e-9, "vout": 0.300})
+    assert measure.running_values("tt", 70.0) == pytest.approx({"ibias": 1.6e-9, "vout": 0.302})
+
+
+@pytest.mark.parametrize("process, temperature, message", [
+    ("nokit", 27.0, "no running values"),
+    ("tt", 80.0, "outside"),
+    ("tt", -5.0, "outside"),
+])
+def test_running_values_refuse_what_they_do_not_hold(process, temperature, message):
+    with pytest.raises(BenchError, match=message):
+        measure.running_values(process, temperature)
+
+
+def test_started_check_fails_without_its_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    with pytest.raises(BenchError, match="SIGNOFF_PROCESS"):
+        measure.require_started(dict(GOOD), "case")
+
+
+def test_started_check_fails_without_running_values(monkeypatch, tmp_path):
+    monkeypatch.setattr(measure, "RUNNING_FILE", str(tmp_path / "none.json"))
+    with pytest.raises(BenchError, match="missing"):
+        measure.require_started(dict(GOOD), "case")
 
 
 def test_node_column_needs_exactly_one_match():
@@ -236,17 +290,18 @@ def test_bench_fails_without_its_table(tmp_path, capsys):
 
 
 def test_stuck_start_up_gives_no_figure(tmp_path, capsys):
-    """A generator that never started: VOUT flat near 0 V, so no settling time is printed."""
+    """A generator that never started: VOUT flat near 0 V, so no settling time is printed. The run
+    itself is sound, so the script exits 0 and the row fails for want of its figure."""
     lines = [" time v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick)"
-             " v(xdut.xo.xsup.kick)"]
+             " v(xdut.xo.xsup.kick) ibias"]
     for index in range(2501):
         time = index * 1e-5
-        lines.append(f" {time:.6e} 0.002 1.2 0.85 0.001 0.0 0.0")
+        lines.append(f" {time:.6e} 0.002 1.2 0.85 0.001 0.0 0.0 1e-15")
     write(tmp_path / "startup.dat", "\n".join(lines) + "\n")
     cwd = os.getcwd()
     os.chdir(tmp_path)
     try:
-        assert measure.main(["measure.py", "startup"]) == 1
+        assert measure.main(["measure.py", "startup"]) == 0
     finally:
         os.chdir(cwd)
     captured = capsys.readouterr()
@@ -264,8 +319,10 @@ def sat_log():
     return open(os.path.join(SAT_CASE, "show_listing.txt")).read()
 
 
-def run_sat(tmp_path, log_text=None):
+def run_sat(tmp_path, log_text=None, cells=None):
     write(tmp_path / "run.log", sat_log() if log_text is None else log_text)
+    write(tmp_path / "cells.spice", open(os.path.join(SAT_CASE, "cells.spice")).read()
+          if cells is None else cells)
     write(tmp_path / "sat_op.dat", open(os.path.join(SAT_CASE, "sat_op.dat")).read())
     cwd = os.getcwd()
     os.chdir(tmp_path)
@@ -290,18 +347,50 @@ def test_sat_known_margins_and_worst_device(tmp_path, capsys):
 
 
 def test_sat_worst_device_in_the_other_order(tmp_path, capsys):
-    text = sat_log()
+    text, every = sat_log().split("all devices\n")
     first, second = text.split("\nsaturated ")[1:3]
     head = text.split("\nsaturated ")[0]
-    swapped = head + "\nsaturated " + second + "\nsaturated " + first
+    swapped = head + "\nsaturated " + second + "\nsaturated " + first + "all devices\n" + every
     assert run_sat(tmp_path, swapped) == 0
     out = capsys.readouterr().out
     vt = measure.BOLTZMANN_OVER_Q * 343.15
     assert f"sat_margin_vt = {0.100 / vt:.6g}" in out
 
 
+def test_sat_lists_the_drawn_devices_meant_saturated(tmp_path, capsys):
+    """The pair's drain-end unit (on VBP) and the core device are listed; Mr's triode unit and
+    the shorted dummy are not."""
+    assert run_sat(tmp_path) == 0
+    listing = (tmp_path / "sat_listing.txt").read_text()
+    assert "xigen.x1[vbp] 0.4000 0.0450 0.3550" in listing
+    assert "xcore.x0[v1] 0.2000 0.0450 0.1550" in listing
+    assert "xigen.x2" not in listing and "xigen.x3" not in listing
+
+
+def test_sat_worst_can_be_a_drawn_device(tmp_path, capsys):
+    text = sat_log().replace("        vds              0.200000\n", "        vds              0.080000\n")
+    assert run_sat(tmp_path, text) == 0
+    vt = measure.BOLTZMANN_OVER_Q * 343.15
+    assert f"sat_margin_vt = {0.035 / vt:.6g}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("cells, message", [
+    ("* no drawn blocks\n", "no subcircuit"),
+    (None, "no vds and vdsat of the drawn device"),
+])
+def test_sat_fails_when_drawn_devices_are_not_found(tmp_path, capsys, cells, message):
+    text = sat_log()
+    if cells is None:
+        text = text.replace("m.xdut.xo.xcore.x0.ms", "m.xdut.xo.xcore.x9.ms")
+    assert run_sat(tmp_path, text, cells) == 1
+    assert message in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("      vdsat             0.0500000\n", ""), "lacks vds or vdsat"),
+    (lambda text: text.replace("all devices", "every device"), "no listing of all devices"),
+    (lambda text: text.replace("m.xdut.xo.xigen.x3.", "m.xdut.xo.xigen.x3"), "cut short"),
+    (lambda text: text.replace("0.0020000             0.0000000", "0.0020000"), "values of vds"),
     (lambda text: text.replace("0.150000", "0.15x"), "not a number"),
     (lambda text: text.replace("Doing analysis at TEMP", "Analysis"), "no analysis temperature"),
     (lambda text: text.replace("saturated ", "listed "), "no devices"),
