@@ -28,7 +28,7 @@ corner-name:
 	  *) echo "unknown CORNER '$(CORNER)': use one of $(CORNERS)"; exit 1;; esac
 
 # Every bench at the typical corner, then the table of rows
-tt: tools
+tt: tools layout
 	@mkdir -p build
 	$(SIM) $(BENCHES) --corner tt --samples 0 --out build/tt | tee build/tt.log
 	@echo; cat build/tt/spec/table.md
@@ -41,7 +41,7 @@ corners: tools layout
 
 # 100 mismatch samples of op at tt, then sigma/mean, 3 sigma, the worst sample and any that
 # did not start
-mismatch: tools
+mismatch: tools layout
 	$(SIM) op --corner tt --samples 100 --seed $(SEED) --out build/mismatch
 	$(PYTHON) scripts/mismatch_summary.py build/mismatch tt
 
@@ -51,15 +51,15 @@ crossings: tools layout
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
 	@echo; cat build/crossings/spec/table.md
 
-psrr: tools
+psrr: tools layout
 	$(SIM) psrr --corner tt --at vdd=$(VDD) --out build/psrr
 	SIGNOFF_DIR=build/psrr/spec/psrr/tt_vdd_$(VDD) $(PYTHON) benches/measure.py psrr_sweep
 
-startup: tools corner-name
+startup: tools corner-name layout
 	$(SIM) startup startup_slow --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out build/startup
 
 # VDS - vdsat of the devices meant saturated, at ss 0 C 1.1 V and ff 70 C 1.8 V
-saturation: tools
+saturation: tools layout
 	$(SIM) sat --corner ss,ff --samples 0 --out build/saturation
 	@for corner in ss ff; do echo; echo "$$corner:"; cat build/saturation/spec/sat/$$corner/sat_listing.txt; done
 

@@ -38,7 +38,7 @@ foreach d xbuf.xmt4.msky130_fd_pr__pfet_01v8_lvt xbuf.xmpd.msky130_fd_pr__pfet_0
 echo saturated $d
 show m.xdut.xo.$d : vds vdsat
 end
-foreach d xpreg.xms1.msky130_fd_pr__nfet_01v8 xpreg.xms2.msky130_fd_pr__nfet_01v8 xpreg.xms3.msky130_fd_pr__nfet_01v8 xpreg.xms4.msky130_fd_pr__nfet_01v8 xpreg.xme.msky130_fd_pr__nfet_01v8
+foreach d xpreg.xms1.msky130_fd_pr__nfet_01v8 xpreg.xms2.msky130_fd_pr__nfet_01v8 xpreg.xms3.msky130_fd_pr__nfet_01v8 xpreg.xms4.msky130_fd_pr__nfet_01v8
 echo saturated $d
 show m.xdut.xo.$d : vds vdsat
 end
@@ -46,7 +46,7 @@ foreach d xbuf.xmb1.msky130_fd_pr__nfet_01v8 xbuf.xmb2.msky130_fd_pr__nfet_01v8
 echo saturated $d
 show m.xdut.xo.$d : vds vdsat
 end
-foreach d xpreg.xmc.msky130_fd_pr__nfet_01v8_lvt xpreg.xmdd.msky130_fd_pr__nfet_01v8_lvt
+foreach d xpreg.xmc.msky130_fd_pr__nfet_01v8_lvt xpreg.xmdd.msky130_fd_pr__nfet_01v8_lvt xpreg.xme1.msky130_fd_pr__nfet_01v8_lvt
 echo saturated $d
 show m.xdut.xo.$d : vds vdsat
 end

@@ -4,7 +4,7 @@ foreach f [glob -nocomplain build/layout/bv_core*.mag] { file delete $f }   ;# s
 addpath build/layout
 snap internal
 
-proc i {x} { return [expr {round($x * 200)}] }   ;# um to internal units (5 nm)
+source layout/cells.tcl
 proc bx {x1 y1 x2 y2} { box values [i $x1] [i $y1] [i $x2] [i $y2] }
 proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
 proc via1 {x y} { bx [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]; sky130::via1_draw }
@@ -14,18 +14,6 @@ proc via3 {x y} { bx [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [e
 proc ptap {x1 y1 x2 y2} {
     bx $x1 $y1 $x2 $y2; sky130::subconn_draw
     bx $x1 $y1 $x2 $y2; sky130::mcon_draw
-}
-# one device cell from the kit's generator, drawn about its own origin
-proc devcell {name gen params} {
-    load $name -force
-    box values 0 0 0 0
-    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
-    save build/layout/$name.mag
-}
-proc place {cell inst x y} {
-    box values [i $x] [i $y] [i $x] [i $y]
-    getcell $cell child 0 0 parent [i $x] [i $y]
-    identify $inst
 }
 
 # Unit cells. Device-local figures: end contacts' metal1 at +-(L/2+0.03 .. L/2+0.26), y +-0.5;

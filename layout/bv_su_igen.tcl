@@ -4,20 +4,8 @@ foreach f [glob -nocomplain build/layout/bv_su_igen*.mag] { file delete $f }   ;
 addpath build/layout
 snap internal
 
-proc i {x} { return [expr {round($x * 200)}] }   ;# um to internal units (5 nm)
+source layout/cells.tcl
 proc rect {layer x1 y1 x2 y2} { box values [i $x1] [i $y1] [i $x2] [i $y2]; paint $layer }
-# one device cell from the kit's generator (drawn about its own origin)
-proc devcell {name gen params} {
-    load $name -force
-    box values 0 0 0 0
-    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
-    save build/layout/$name.mag
-}
-proc place {cell inst x y} {
-    box values [i $x] [i $y] [i $x] [i $y]
-    getcell $cell child 0 0 parent [i $x] [i $y]
-    identify $inst
-}
 
 devcell bv_su_igen_nk sky130_fd_pr__nfet_01v8 {w 1 l 4 nf 1 m 1 topc 1 botc 0}
 devcell bv_su_igen_nr sky130_fd_pr__nfet_01v8 {w 1 l 20 nf 1 m 1 topc 1 botc 0}

@@ -1,13 +1,4 @@
-* bv_core: two stacked threshold-difference cells (design review R1). Each cell gives
-* Vgs(Mb) - Vgs(Mt): the nfet_01v8/lvt threshold difference (CTAT) plus the PTAT term of Mt's
-* larger W/L. Mt 4/11 against Mb 4/20 (ratio 1.82) cancels the two near 30 C, at ~0.15 V a cell,
-* VREF ~0.30 V at tt. Each Mt sits in an isolated p-well (deep n-well) with its body on its
-* source: without Mt's body effect a cell gives ~0.15 V instead of ~0.115 V, which keeps Mb2's and
-* Mb1's drain-source voltage (one cell's output each) above 4 VT + 20 mV at 70 C (design review,
-* smaller points). Every device is four parallel unit instances, never m=: a single unit between
-* the nodes puts the whole cell output across each Mb unit (a series stack left the drain-end
-* unit under vdsat + 2 VT). Mb bodies on VSS. Fed by IC1 and IC2 from the generator, about 1.4 nA
-* each.
+* bv_core: two stacked threshold-difference cells, nfet_01v8 over nfet_01v8_lvt, giving VREF.
 
 .subckt bv_core IC1 IC2 VREF VSS WELL V1
 * WELL: the deep n-well under both Mt p-wells, biased from the rail. V1 is brought out for the

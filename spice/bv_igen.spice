@@ -1,12 +1,7 @@
-* bv_igen: Oguey-type self-cascode current generator on VREG, full form (design review R1 to R6;
-* second review, case 1). The self-cascode pair XMN1/XMN2 sets Vx = n*VT*ln(K) across the lower
-* device Mr, which runs in moderate to strong inversion with its gate driven by the separate diode
-* stack Mrd: the current I_U then has one solution, about 1.5 nA at tt 27 C, instead of the whole
-* family a pair in weak inversion allows. Branches: VBN diode, VBP diode, Mrd, IC1, IC2: 5 x I_U
-* from VREG.
+* bv_igen: Oguey-type self-cascode current generator on VREG.
 
-* PMOS mirror unit: 2 series x 2 parallel lvt W/L 4/20; the W/L of one 4/20 device on four times
-* its area (320 um2), so mirror mismatch, which moves Vx directly, stays below 1 %.
+* PMOS mirror unit, 2 series x 2 parallel: the W/L of one 4/20 device on four times its area,
+* so mirror mismatch, which moves Vx directly, stays below 1 %
 .subckt bv_igen_pu D G S
 XM11 D G M1 S sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: Vsg ~0.37 V at I_U leaves VREG headroom
 XM12 M1 G S S sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L 40 in all: output resistance

@@ -1,11 +1,4 @@
-* bv_preg: pre-regulator. PMOS pass Mp = 6 x Md mirroring the diode Md at G; common-source
-* error NMOS Me (gate VFB) over the diode Mdd, so VREG = Vgs(Me) + Vgs(Mdd); Me's current I_e
-* is folded onto G through Mx/Mi; Ms sinks I_b = 4 I_U from G on VBN.
-* Setpoint: I_e = I_b - I_VREG/k. At 5 I_U of load plus the generator's 1 I_U:
-* I_b 5.8 nA, Md 1.5 nA, I_e 4.3 nA, Mp 9 nA; block current 10 nA at tt 1.2 V.
-* Me sits in an isolated p-well (deep n-well) with its body on its source: Me's body
-* effect would add part of Mdd's -1 mV/K to Vgs(Me). VREG spread ss 0 C 1.1 V to ff 70 C 1.8 V:
-* 196 mV here, against 257 mV for the draft (Me body on VSS, nfet_01v8 Mdd); window 200 mV.
+* bv_preg: pre-regulator, a PMOS pass device closed through a common-source error stage.
 
 .subckt bv_preg VDD VSS VREG VFB VBN G
 * pass device, k = 6 units of Md (separate instances, one row with Md)
@@ -27,8 +20,15 @@ XMs4 NS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMx X X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W/L 0.5: Vsg 0.46 V at ss 0 C leaves Me 0.22 V of VDS at 1.1 V; 72 um2 against mismatch, which moves I_e and VREG
 XMi G X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches Mx; at 72 um2 the X pole still sits several times above the UGF
 * error stage, VREG = Vgs(Me) + Vgs(Mdd) at I_e
-XMe X VFB N1 N1 sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ body on source (deep n-well); W sets VREG: 0.948 V ss 0 C, 0.863 tt, 0.751 ff 70 C
-XMdd N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt near its threshold (3 nA/um): smallest TC for the second Vgs
+XMe1 X VFB E1 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ Me: eight lvt units in series (W/L 1/381), near moderate inversion: its VGS falls less with temperature than a wide device's, which narrows VREG's spread from ss 0 C to ff 70 C
+XMe2 E1 VFB E2 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe3 E2 VFB E3 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe4 E3 VFB E4 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe5 E4 VFB E5 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe6 E5 VFB E6 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe7 E6 VFB E7 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe8 E7 VFB N1 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ source unit; all eight share the isolated p-well on N1
+XMdd N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=20 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ lvt near its threshold: smallest TC for the second Vgs; W sets VREG: 0.92 V ss 0 C, 0.86 tt, 0.78 ff 70 C
 * rail decoupling
 XCreg VREG VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF: dominant pole, UGF 7 kHz; floor 5 pF
 * wire loads

@@ -1,7 +1,4 @@
-* bv_su_igen: start-up of the generator loop. In the loop's zero state VBP sits near VREG and
-* VBN at VSS. While VREG ramps, XCc couples KICK up with it; XMk then pulls VBP down, every
-* mirror branch conducts (VBN, VR, IC1, IC2) and the loop starts. Once VBN is up, XMr1/XMr2 clear
-* KICK to VSS: XMk sits at VGS = 0 and the release at VDS = 0, so nothing flows but leakage.
+* bv_su_igen: start-up of the generator loop, with no current once started.
 
 .subckt bv_su_igen VREG VSS VBN VBP
 XCc KICK VREG sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 6x KICK's own load: KICK ~0.85 VREG on a ramp; bottom plate on VREG

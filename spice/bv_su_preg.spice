@@ -1,11 +1,4 @@
-* bv_su_preg: pre-regulator start-up, a kick on G that only a loop at rest can fire.
-* The supply ramp lifts C through Cc; with VBN still at VSS, XMg passes C onto KICK and XMk pulls
-* G low (pass device on, VREG follows VDD) until VBN is up. The releases then hold C and KICK at
-* VSS. Once VBN is up, a supply edge that lifts C leaves XMg with VSG = C - VBN, under its
-* threshold, so the edge cannot reach KICK. No DC path once started.
-* The releases are deliberately weak (half a unit each): released early, at VREG ~0.55 V with
-* VBN partly up, the loop sits in a stuck state at ff 70 C (10 ms ramp): Mp's off-leakage feeds
-* the gated load and Me still out-draws the small I_b.
+* bv_su_preg: start-up of the pre-regulator loop, a kick on G that only a loop at rest can fire.
 
 .subckt bv_su_preg VDD VSS G VBN
 * supply coupling onto C

@@ -1,11 +1,14 @@
 # Baivolt design notes
 
-These notes keep what went wrong while the first cut was built, why, and what was changed. Each
+These notes keep what went wrong while Baivolt was built, why, and what was changed. Each
 figure names the run that gave it. Runs marked "bench run" were single benches run with
-`signoff sim signoff/baivolt.toml BENCH --corner C` on the netlist of that time, on the schematic;
-their folders were not kept. Figures of the present netlist that name no other run are from the
-run `signoff run signoff/baivolt.toml` whose table is in the README. The last section holds the
-saturation listing of the present netlist.
+`signoff sim signoff/baivolt.toml BENCH --corner C` on the netlist of that time; their folders
+were not kept. Until the core was drawn every bench ran on the schematic. Since then bv_igen,
+bv_su_igen and bv_core are simulated from their extracted layouts (capacitance only) and the
+other three blocks from their schematics; such runs are marked "extracted core". Figures of the
+present netlist that name no other run are from the run `signoff run signoff/baivolt.toml`
+whose table is in the README. The last sections hold the crossings, the mismatch runs at the
+corners and the saturation listing of the present netlist.
 
 ## Where the design departs from the plan
 
@@ -26,7 +29,103 @@ saturation listing of the present netlist.
 - **The pre-regulator draws about 10 nA** (block bench of bv_preg, not kept), against 9 nA in the plan's budget; the total at tt is
   29 nA, well inside the limit of 60 nA.
 
+- **The core has two more ports.** WELL is the deep n-well under both Mt islands, tied to the
+  rail in the top level so that no supply couples through the well junctions into V1 and VREF.
+  V1 is brought out because the top level carries the junction estimate of Mt1's well, and an
+  element outside a subcircuit cannot reach an inner node.
+- **Well junctions are capacitors, not the kit's diodes.** The kit's pw2dn and ps2dn diode models
+  stalled the transient of the op bench: the time step collapsed at 51 us of the supply ramp and
+  5 minutes of run time reached 52 us (bench run op at tt, extracted core). Their leakage at
+  these areas is in the femtoamps, so the top level and bv_preg carry their junction capacitance
+  instead, from the kit's own area and edge parameters at the reverse bias of the operating
+  point and with the process corner's factor. The drawn core's extraction adds an overlap
+  capacitance of 0.12 fF/um2 on top, so the estimate errs high.
+- **The pre-regulator's start-up gates its kick through XMg**, a PMOS whose gate is VBN. The
+  next section has the reason.
+- **In bv_preg, Mx and Mi are 72 um2 each (W 6, L 12), Me is eight lvt units of W 0.42, L 20
+  in series, and Mdd is 6.4 um wide.** The plan kept Mx's gate under 10 um2 for the X pole and
+  had a single wide nfet_01v8 for Me. The mismatch rows needed both changes (below), and pm_preg
+  is still 65 degrees or more at every corner and crossing.
+
 ## Failures and fixes
+
+### A supply step re-armed the pre-regulator's start-up
+A 0.7 V supply edge in 1 us, on a started circuit, coupled about 0.9 of itself through the
+start-up's capacitor onto the kick gate. The half-unit release could not hold it, the kick
+pulled G low, and VREG ran towards VDD. VOUT moved by 181 mV at ff and was back within 1 % only
+after 1612 us (bench line_step at ff, schematic start-up, extracted core). The capacitor now
+charges a node C, and C reaches the kick gate only through XMg, a long lvt PMOS whose gate is
+VBN. Before start-up VBN sits at VSS and XMg passes C; once started, an edge lifts C only to
+about 0.3 V above VBN, where XMg carries less than the release, and C has a release of its own.
+The same edge now moves VOUT by 6.7 mV and it is back within 1 % after 89 us (bench line_step
+at ff); the worst corner is ss with 119 us. The 10 ms ramp still starts in 10989 us at ss and
+10953 us at ff (bench runs startup_slow). The generator's start-up and the follower's bias gate
+were read in the same run: the generator's kick rose by at most 4.6 mV and VDD - PB stayed
+between 0.250 and 0.279 V, so neither needed a change.
+
+### The VREG window under mismatch: three attempts
+VREG must sit 0.15 V under the VDD pin at ss (0 C, 1.1 V) and 0.15 V over the generator's
+highest stack at ff (70 C, 1.8 V), in every one of 30 mismatch samples (rows dropout_margin_mc
+and vreg_margin_mc). Each attempt was run as
+`signoff sim signoff/baivolt.toml op --corner ss,ff --samples 30 --seed S`, extracted core. Seed
+0 gives the same samples as the sign-off run; seed 1 is another set.
+
+| attempt | change | seed | VREG sigma at ss | least vreg margin (ff) | least dropout margin (ss) |
+|---|---|---|---|---|---|
+| 0 | as landed: Mx, Mi 8 um2, Me nfet_01v8 W 1.25 | 1 | 13.2 mV | 0.1355 V (missed) | 0.1600 V |
+| 1 | Mx, Mi 32 um2; Me W 1.0 | 1 | 11.1 mV | 0.1558 V | 0.1494 V (2 samples missed) |
+| 2 | Mx, Mi 72 um2; Me W 1.1 | 1 | 10.4 mV | 0.1530 V | 0.1548 V |
+| 2 | the same, in the clean-clone sign-off run | 0 | 11.4 mV | 0.1520 V | 0.1481 V (1 sample missed) |
+| 3 | Me as eight lvt units of W 0.42, L 20 in series; Mdd W 6.4 | 1 | 9.9 mV | 0.1510 V | 0.1685 V |
+| 3 | the same | 0 | 12.6 mV | 0.1548 V | 0.1520 V |
+
+Of VREG's spread under mismatch, 10.5 of 11.4 mV at ss moves with the generator's current
+(98 mV of VREG per e-fold of current, fitted over the 30 samples of the sign-off run of attempt
+2): the current sets I_e, and VREG is two gate-source drops at I_e. The rest is the rail's
+temperature coefficient, which puts VREG 155 mV higher at ss 0 C than at ff 70 C. Attempt 3
+narrows that to about 140 mV: a long lvt Me runs at a higher current density than the wide
+nfet_01v8, nearer moderate inversion, where its gate-source voltage falls less with
+temperature. Variants tried in copies of the project on the way (bench runs op at ss, ff and tt,
+not kept): Mdd as two series lvt units with Me at W 4, 6 and 8 widened the spread to 163 mV;
+Me as 2, 3 and 4 lvt units gave 158, 150 and 145 mV; 6 and 8 units with Mdd at W 3 to 6 gave
+sums of both nominal margins of 0.347 to 0.351 V, against 0.335 V for attempt 2. Attempt 3
+meets both rows on both sample sets, with 1 to 5 mV to spare in the worst sample: the window
+holds about 2.5 sigma on each side, not more. A lower spread needs a generator whose current
+spreads less, which is a change to the drawn generator.
+
+### A half-started circuit passed the started-state check
+On the 10 ms ramp at ff the circuit sat for a while with both kicks off and VREG, VBN and VOUT in
+their windows, with the generator at 46 % of its current and VOUT 2.5 % low. The check now also
+holds the generator's current, as the follower's two bias sinks copy it, within 40 % of its
+running value and VOUT within 3 %. The running values, against temperature at each process, are
+in benches/running_values.json, written by scripts/running_values.py from the tc bench at tt, ss
+and ff. Over 100 samples at tt VOUT spreads with a sigma of 0.69 %, and the generator's current
+with 8.5 %, so neither band cuts into mismatch.
+
+### Device names lost in the extraction
+Magic renumbers the devices of a drawn block (X0, X1, ...), so the op and sat benches could no
+longer read a device of the generator, its start-up or the core by name. The op bench now reads
+the generator's current at the six unit sinks on VBN in the pre-regulator and the follower, and
+the generator start-up's current through an ammeter in its ground, which baivolt_open brings
+out as VSSU. The sat bench lists every device and measure.py picks the drawn blocks' saturated
+devices from the simulated netlist by their nets.
+
+### A stuck circuit counted as a broken run
+measure.py exited non-zero for a circuit that failed its started-state check, which signoff
+takes as a run that could not be judged. A planted fault that leaves the circuit stuck then
+turned its row into an error rather than a failure, and the fault check did not count it. A
+circuit that is not started now gives no figure and exit status 0, so its row fails; a missing
+or garbled table still exits non-zero.
+
+### Layout scripts
+Saving a cell under a path before `gds write` renamed the GDS top cell to that path; each script
+writes the GDS first. A second run reloaded the previous run's .mag files and drew over them;
+each script deletes its own .mag files first. The kit's device generators reset the box, so
+every device is drawn in its own cell and placed with `getcell`. In bv_core the 20 um Mb units
+were too long for one tap at an end (Magic's latch-up rule wants every n-diffusion within 15 um
+of a p-tap), so tap rows run above and below the column. The MIM capacitors needed 1.2 um from
+their bottom plate to other metal3. Magic returns 0 after a Tcl error in a script, so
+scripts/layout.sh also looks for the error in Magic's log and for the GDS itself.
 
 ### Generator current not defined in weak inversion
 The first bv_igen had Nd/Nr = 16/12 units for the diode Mrd and the resistor device Mr, both close
@@ -109,89 +208,123 @@ size of the whole box. The tc deck now runs at reltol 1e-5, where the two nodese
 0.3 ppm/C at every corner (bench runs tc at tt, ss and ff). The line figure, from a transient, moved
 by 0.1 uV between reltol 1e-3 and 1e-4 and was left as it is.
 
+## Crossings
+
+The shortest bench of each block ran once outside CI at the crossings of the specification's
+ranges, with `make crossings` (`signoff sim crossings/baivolt_crossings.toml op sat pm_preg pm_buf
+startup line_step --corner ss_cold_low,ff_hot_low,ss_hot_high,ff_cold_high --samples 0`),
+extracted core. Every row held; none needed a mend or a row of its own. The phase margins and
+start-up times are the worse of 1.1 and 1.8 V.
+
+| crossing | Vref (V) | vreg margin (V) | dropout margin (V) | least sat margin (VT) | Mb2 VDS margin (mV) | pm_preg (deg) | pm_buf (deg) | start-up (us) | step recovery (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 0 C, 1.1 V, passives low | 0.2946 | 0.270 | 0.182 | 4.44 | 37.7 | 68.4 | 72.2 | 2520 | 128 |
+| ff, 70 C, 1.1 V, passives high | 0.3076 | 0.167 | 0.322 | 3.36 | 18.3 | 72.8 | 72.4 | 1827 | 87 |
+| ss, 70 C, 1.8 V, passives high | 0.2945 | 0.193 | 0.954 | 3.35 | 10.9 | 72.8 | 72.5 | 2602 | 115 |
+| ff, 0 C, 1.8 V, passives low | 0.3080 | 0.242 | 0.956 | 4.76 | 45.1 | 67.2 | 72.0 | 1830 | 94 |
+
+The thinnest figure is Mb2's drain-source margin at ss, 70 C (10.9 mV over 4 VT + 20 mV): the
+slow core runs its cells lower while VT is at its highest.
+
+## Mismatch at the corners
+
+30 fixed-seed samples (seed 1) at ss and ff, extracted core; each is a project row of CI.
+
+| row | run | ss | ff |
+|---|---|---|---|
+| vreg_margin_mc (least, at least 0.15 V) | `signoff sim signoff/baivolt.toml op --corner ss,ff --samples 30 --seed 1` | 0.2693 V | 0.1530 V |
+| dropout_margin_mc (least, at least 0.15 V) | the same | 0.1548 V | 1.0112 V |
+| sat_margin_mc (least, at least 2 VT) | `signoff sim signoff/baivolt.toml sat --corner ss,ff --samples 30 --seed 1` | 4.29 VT | 2.86 VT |
+| startup_mc (slowest, at most 5000 us) | `signoff sim signoff/baivolt.toml startup --corner ss --samples 30 --seed 1` | 3305 us | |
+
+Every sample of those runs started.
+
 ## Saturation listing
 
 VDS minus vdsat of every device meant saturated, from the started operating point of the whole
-circuit (bench sat, schematic). In a series stack only the drain-end unit is listed. The start-up
-devices, Mr (triode by design) and the stack units below the drain end are not listed.
+circuit (bench sat, extracted core). In a series stack only the drain-end unit is listed. The
+start-up devices, Mr (triode by design) and the stack units below the drain end are not listed.
+The drawn blocks' devices carry Magic's numbers, with the nets at their drain and source in
+brackets; the core's dummies are left out.
 
-The run is `make saturation` (`signoff sim signoff/baivolt.toml sat --corner ss,ff`): ss is
-0 C at 1.1 V, ff is 70 C at 1.8 V. The table was printed by `scripts/sat_table.py` from the two
-sat_listing.txt files of that run. The margin is (VDS - vdsat)/VT, and the rule is at least 2 VT.
-The least is 2.96 VT, for the mirror output that feeds the diode stack Mrd (xigen.xmpc) at ff,
-where VREG is lowest, followed by the PMOS diode of the mirror (3.47 VT) and Mb1 (3.54 VT).
+The run is `signoff sim signoff/baivolt.toml sat --corner ss,ff --samples 30 --seed 1` (its two
+nominal runs; `make saturation` runs the same two): ss is 0 C at 1.1 V, ff is 70 C at 1.8 V. The
+table was printed by `scripts/sat_table.py` from the two sat_listing.txt files of that run. The
+margin is (VDS - vdsat)/VT, and the rule is at least 2 VT. The least is 3.23 VT, for the mirror
+output that feeds the diode stack Mrd (xigen.x30 and x68, on VR) at ff, where VREG is lowest,
+followed by the PMOS diode of the mirror (3.47 VT, on VBP) and Mb1 (3.54 VT, on V1).
 
 | device | ss VDS (V) | ss vdsat (V) | ss margin (VT = 23.54 mV) | ff VDS (V) | ff vdsat (V) | ff margin (VT = 29.57 mV) |
 |---|---|---|---|---|---|---|
-| xbuf.xm1a | 0.3904 | 0.0332 | 15.18 | 0.2031 | 0.0439 | 5.38 |
-| xbuf.xm2a | 0.4399 | 0.0332 | 17.28 | 0.1578 | 0.0439 | 3.85 |
-| xbuf.xm3a | 0.2942 | 0.0335 | 11.08 | 0.2013 | 0.0423 | 5.38 |
+| xbuf.xm1a | 0.3905 | 0.0332 | 15.18 | 0.2031 | 0.0439 | 5.38 |
+| xbuf.xm2a | 0.4401 | 0.0332 | 17.28 | 0.1578 | 0.0439 | 3.85 |
+| xbuf.xm3a | 0.2943 | 0.0335 | 11.08 | 0.2012 | 0.0423 | 5.38 |
 | xbuf.xm4a | 0.2448 | 0.0335 | 8.98 | 0.2467 | 0.0423 | 6.91 |
-| xbuf.xmb1 | 0.5543 | 0.0378 | 21.95 | 1.5320 | 0.0486 | 50.17 |
-| xbuf.xmb2 | 0.5543 | 0.0378 | 21.95 | 1.5320 | 0.0486 | 50.17 |
-| xbuf.xmpd | 0.5457 | 0.0542 | 20.88 | 0.2680 | 0.0832 | 6.25 |
-| xbuf.xmt1 | 0.2972 | 0.0542 | 10.32 | 1.2536 | 0.0832 | 39.58 |
-| xbuf.xmt2 | 0.2972 | 0.0542 | 10.32 | 1.2536 | 0.0832 | 39.58 |
-| xbuf.xmt3 | 0.2972 | 0.0542 | 10.32 | 1.2536 | 0.0832 | 39.58 |
-| xbuf.xmt4 | 0.2972 | 0.0542 | 10.32 | 1.2536 | 0.0832 | 39.58 |
-| xcore.xmb1a | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
-| xcore.xmb1b | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
-| xcore.xmb1c | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
-| xcore.xmb1d | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
-| xcore.xmb2a | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
-| xcore.xmb2b | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
-| xcore.xmb2c | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
-| xcore.xmb2d | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
-| xcore.xmt1a | 0.3228 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.12 |
-| xcore.xmt1b | 0.3228 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.12 |
-| xcore.xmt1c | 0.3228 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.12 |
-| xcore.xmt1d | 0.3228 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.12 |
-| xcore.xmt2a | 0.3225 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
-| xcore.xmt2b | 0.3225 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
-| xcore.xmt2c | 0.3225 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
-| xcore.xmt2d | 0.3225 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
-| xigen.xmd1.xm1 | 0.4694 | 0.0415 | 18.18 | 0.3877 | 0.0541 | 11.28 |
-| xigen.xmn1.xm11 | 0.4684 | 0.0366 | 18.34 | 0.3786 | 0.0467 | 11.22 |
-| xigen.xmn1.xm21 | 0.4684 | 0.0366 | 18.34 | 0.3786 | 0.0467 | 11.22 |
-| xigen.xmn2a.xm11 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2a.xm21 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2b.xm11 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2b.xm21 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2c.xm11 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2c.xm21 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2d.xm11 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2d.xm21 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2e.xm11 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2e.xm21 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2f.xm11 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2f.xm21 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2g.xm11 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2g.xm21 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2h.xm11 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmn2h.xm21 | 0.3825 | 0.0355 | 14.74 | 0.4950 | 0.0447 | 15.23 |
-| xigen.xmpa.xm11 | 0.4119 | 0.0328 | 16.10 | 0.3395 | 0.0435 | 10.01 |
-| xigen.xmpa.xm21 | 0.4119 | 0.0328 | 16.10 | 0.3395 | 0.0435 | 10.01 |
-| xigen.xmpb.xm11 | 0.4369 | 0.0328 | 17.16 | 0.1461 | 0.0436 | 3.47 |
-| xigen.xmpb.xm21 | 0.4369 | 0.0328 | 17.16 | 0.1461 | 0.0436 | 3.47 |
-| xigen.xmpc.xm11 | 0.2512 | 0.0329 | 9.28 | 0.1312 | 0.0436 | 2.96 |
-| xigen.xmpc.xm21 | 0.2512 | 0.0329 | 9.28 | 0.1312 | 0.0436 | 2.96 |
-| xigen.xmpo1.xm11 | 0.4334 | 0.0328 | 17.02 | 0.3662 | 0.0435 | 10.91 |
-| xigen.xmpo1.xm21 | 0.4334 | 0.0328 | 17.02 | 0.3662 | 0.0435 | 10.91 |
-| xigen.xmpo2.xm11 | 0.2820 | 0.0328 | 10.59 | 0.2103 | 0.0435 | 5.64 |
-| xigen.xmpo2.xm21 | 0.2820 | 0.0328 | 10.59 | 0.2103 | 0.0435 | 5.64 |
-| xpreg.xmc | 0.4974 | 0.0373 | 19.55 | 1.4683 | 0.0473 | 48.05 |
-| xpreg.xmd | 0.4603 | 0.0383 | 17.93 | 0.1585 | 0.0519 | 3.60 |
-| xpreg.xmdd | 0.4025 | 0.0380 | 15.49 | 0.3266 | 0.0505 | 9.34 |
-| xpreg.xme | 0.2544 | 0.0406 | 9.08 | 1.3174 | 0.0533 | 42.75 |
-| xpreg.xmi | 0.4603 | 0.0354 | 18.06 | 0.1585 | 0.0488 | 3.71 |
-| xpreg.xmp1 | 0.1798 | 0.0383 | 6.01 | 1.0348 | 0.0519 | 33.24 |
-| xpreg.xmp2 | 0.1798 | 0.0383 | 6.01 | 1.0348 | 0.0519 | 33.24 |
-| xpreg.xmp3 | 0.1798 | 0.0383 | 6.01 | 1.0348 | 0.0519 | 33.24 |
-| xpreg.xmp4 | 0.1798 | 0.0383 | 6.01 | 1.0348 | 0.0519 | 33.24 |
-| xpreg.xmp5 | 0.1798 | 0.0383 | 6.01 | 1.0348 | 0.0519 | 33.24 |
-| xpreg.xmp6 | 0.1798 | 0.0383 | 6.01 | 1.0348 | 0.0519 | 33.24 |
-| xpreg.xms1 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
-| xpreg.xms2 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
-| xpreg.xms3 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
-| xpreg.xms4 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
-| xpreg.xmx | 0.4431 | 0.0354 | 17.32 | 0.1560 | 0.0488 | 3.63 |
+| xbuf.xmb1 | 0.5541 | 0.0378 | 21.94 | 1.5321 | 0.0486 | 50.17 |
+| xbuf.xmb2 | 0.5541 | 0.0378 | 21.94 | 1.5321 | 0.0486 | 50.17 |
+| xbuf.xmpd | 0.5459 | 0.0543 | 20.88 | 0.2679 | 0.0831 | 6.25 |
+| xbuf.xmt1 | 0.2969 | 0.0543 | 10.31 | 1.2536 | 0.0831 | 39.58 |
+| xbuf.xmt2 | 0.2969 | 0.0543 | 10.31 | 1.2536 | 0.0831 | 39.58 |
+| xbuf.xmt3 | 0.2969 | 0.0543 | 10.31 | 1.2536 | 0.0831 | 39.58 |
+| xbuf.xmt4 | 0.2969 | 0.0543 | 10.31 | 1.2536 | 0.0831 | 39.58 |
+| xcore.x0[vref/ic2] | 0.3227 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
+| xcore.x10[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
+| xcore.x11[vref/ic2] | 0.3227 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
+| xcore.x12[v1/ic1] | 0.3229 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.11 |
+| xcore.x13[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
+| xcore.x15[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
+| xcore.x16[v1/ic1] | 0.3229 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.11 |
+| xcore.x18[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
+| xcore.x1[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
+| xcore.x22[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
+| xcore.x23[vref/ic2] | 0.3227 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
+| xcore.x24[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
+| xcore.x4[v1/ic1] | 0.3229 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.11 |
+| xcore.x7[v1/ic1] | 0.3229 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.11 |
+| xcore.x8[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
+| xcore.x9[vref/ic2] | 0.3227 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
+| xigen.x0[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x104[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x10[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x115[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x121[ic1] | 0.4410 | 0.0328 | 17.34 | 0.3744 | 0.0435 | 11.19 |
+| xigen.x122[ic1] | 0.4410 | 0.0328 | 17.34 | 0.3744 | 0.0435 | 11.19 |
+| xigen.x12[vbn] | 0.4686 | 0.0366 | 18.35 | 0.3785 | 0.0467 | 11.22 |
+| xigen.x134[vbn] | 0.4195 | 0.0328 | 16.43 | 0.3476 | 0.0435 | 10.29 |
+| xigen.x136[vbp] | 0.4370 | 0.0328 | 17.17 | 0.1461 | 0.0436 | 3.47 |
+| xigen.x139[vr/xmd1_m1] | 0.4696 | 0.0415 | 18.19 | 0.3877 | 0.0541 | 11.28 |
+| xigen.x15[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x19[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x24[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x29[vbn] | 0.4686 | 0.0366 | 18.35 | 0.3785 | 0.0467 | 11.22 |
+| xigen.x30[vr] | 0.2586 | 0.0329 | 9.59 | 0.1390 | 0.0436 | 3.23 |
+| xigen.x36[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x37[ic2] | 0.2896 | 0.0329 | 10.91 | 0.2184 | 0.0435 | 5.92 |
+| xigen.x38[vbp] | 0.4370 | 0.0328 | 17.17 | 0.1461 | 0.0436 | 3.47 |
+| xigen.x43[vbn] | 0.4195 | 0.0328 | 16.43 | 0.3476 | 0.0435 | 10.29 |
+| xigen.x53[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x61[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x62[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x68[vr] | 0.2586 | 0.0329 | 9.59 | 0.1390 | 0.0436 | 3.23 |
+| xigen.x72[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x80[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x85[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x93[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xigen.x94[ic2] | 0.2896 | 0.0329 | 10.91 | 0.2184 | 0.0435 | 5.92 |
+| xigen.x9[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
+| xpreg.xmc | 0.4971 | 0.0373 | 19.54 | 1.4683 | 0.0473 | 48.05 |
+| xpreg.xmd | 0.4606 | 0.0383 | 17.94 | 0.1585 | 0.0519 | 3.60 |
+| xpreg.xmdd | 0.4028 | 0.0380 | 15.50 | 0.3269 | 0.0506 | 9.34 |
+| xpreg.xme | 0.2251 | 0.0417 | 7.79 | 1.2834 | 0.0548 | 41.55 |
+| xpreg.xmi | 0.4606 | 0.0348 | 18.09 | 0.1585 | 0.0482 | 3.73 |
+| xpreg.xmp1 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
+| xpreg.xmp2 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
+| xpreg.xmp3 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
+| xpreg.xmp4 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
+| xpreg.xmp5 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
+| xpreg.xmp6 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
+| xpreg.xms1 | 0.1423 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
+| xpreg.xms2 | 0.1423 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
+| xpreg.xms3 | 0.1423 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
+| xpreg.xms4 | 0.1423 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
+| xpreg.xmx | 0.4722 | 0.0348 | 18.58 | 0.1897 | 0.0482 | 4.78 |
