@@ -81,7 +81,10 @@ and its included limits; faults are its ``[[fault]]`` entries.
    * - L2
      - the VREG window holds the corners or the mismatch, not both
      - high
-     - larger Mx and Mi (72 um2 each), VREG re-centred with Me's width
+     - larger Mx and Mi (72 um2 each); Me as a long lvt stack, whose gate-source voltage falls
+       less with temperature, narrows VREG's range over the corners; VREG re-centred with Mdd's
+       width. Three attempts are recorded in the design notes; the worst of 30 samples keeps
+       2 to 5 mV over the floors
      - rows vreg_margin_mc, dropout_margin_mc and sat_margin_mc on 30 fixed-seed samples at ss
        and ff; row startup_mc on 30 samples at ss
    * - L3

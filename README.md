@@ -26,36 +26,70 @@ VSS ───────────┴─────────────�
 
 ## Results
 
-Every figure below is from the schematic netlists (with junction areas and estimated wire loads),
-from the run `signoff run signoff/baivolt.toml` (as `make test` runs it) at the corner named;
-the op figures at ss and ff, which no row judges, are from the same run's op bench. The corners are tt (1.2 V,
-27 C), ss (1.1 V, 0 C, resistors and capacitors high) and ff (1.8 V, 70 C, low).
+Every figure below is from the run `signoff run signoff/baivolt.toml` that `make test` made on a
+clean clone of the present netlists (CI's command, `bash .ci/run`), at the corner named; the op
+figures at ss and ff, which no row judges, are from the same run's op bench. The netlists are
+the extracted layouts of bv_igen, bv_su_igen and bv_core (capacitance only) and the schematics
+of bv_preg, bv_su_preg and bv_buf (junction areas, estimated wire loads); signoff's own table
+calls such a mix "schematic". The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, resistors and
+capacitors high) and ff (1.8 V, 70 C, low). Mismatch rows use the sign-off's 100 (tt) or 30 (ss,
+ff) fixed-seed samples.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| Vref at VOUT (op) | reported | 0.3010 V | 0.2946 V | 0.3076 V |
-| supply current (idd) | at most 60 nA at tt | 28.96 nA | 22.51 nA | 40.13 nA |
-| Vref change, VDD 1.1 to 1.8 V (line) | at most 2000 uV | 35.5 uV | 58.9 uV | 27.0 uV |
-| rejection at 100 Hz, 1.1 V (psrr) | at least 35 dB; 50 dB at tt (stretch) | 67.7 dB | 65.7 dB | 69.4 dB |
-| temperature coefficient, box, 0 to 70 C (tc) | at most 200 ppm/C; 100 at tt (stretch) | 31.5 ppm/C | 22.5 ppm/C | 32.2 ppm/C |
-| spread, sigma/mean, 100 samples at tt (spread) | at most 1.667 % | 0.69 % | | |
-| start-up, 100 us ramp to 1.1 / 1.8 V (startup) | at most 5000 us | 1883 / 1984 us | 2313 / 2373 us | 1393 / 1528 us |
-| start-up, 10 ms ramp (startup_slow, own row) | at most 15000 us from the ramp's start | | 10561 us | 10412 us |
-| follower phase margin, 1.1 / 1.8 V (pm_buf) | at least 55 deg | 71.8 / 72.0 deg | 72.7 / 72.9 deg | 70.7 / 70.8 deg |
-| pre-regulator phase margin, 1.1 / 1.8 V (pm_preg) | at least 45 deg | 75.2 / 74.3 deg | 76.9 / 76.0 deg | 75.1 / 74.5 deg |
-| VREG (op) | reported | 0.852 V | 0.920 V | 0.765 V |
-| VREG over its highest stack (vreg_margin, own row) | at least 0.15 V | 0.226 V | 0.272 V | 0.155 V |
-| VDD pin over VREG (dropout_margin, own row) | at least 0.15 V | 0.348 V | 0.180 V | 1.035 V |
-| start-up currents once started, generator / pre-regulator (own rows) | at most 100 pA each | 0.04 / 0.04 pA | 0.003 / 0.002 pA | 0.80 / 1.04 pA |
-| generator current spread, 100 samples at tt (igen_spread, own row) | at most 10 % | 8.5 % | | |
-| least VDS - vdsat of the saturated devices (sat_margin, own row) | at least 2 VT | 4.10 VT | 4.44 VT | 2.96 VT |
-| Mb2's VDS over 4 VT + 20 mV (mb2_vds, own row) | at least 0 mV | 31.0 mV | 37.7 mV | 18.2 mV |
+| Vref at VOUT (vref, own row) | 0.285 to 0.315 V | 0.3010 V | 0.2946 V | 0.3076 V |
+| supply current (idd) | at most 60 nA at tt | 28.99 nA | 22.51 nA | 40.29 nA |
+| Vref change, VDD 1.1 to 1.8 V (line) | at most 2000 uV | 38.3 uV | 76.7 uV | 39.8 uV |
+| rejection at 100 Hz, 1.1 V (psrr) | at least 35 dB; 50 dB at tt (stretch) | 66.4 dB | 64.4 dB | 68.1 dB |
+| temperature coefficient, box, 0 to 70 C (tc) | at most 200 ppm/C; 100 at tt (stretch) | 24.2 ppm/C | 14.9 ppm/C | 25.8 ppm/C |
+| spread, sigma/mean, 100 samples at tt (spread) | at most 1.667 % | 0.71 % | | |
+| start-up, 100 us ramp to 1.1 / 1.8 V (startup) | at most 5000 us | 2075 / 2178 us | 2497 / 2562 us | 1655 / 1801 us |
+| start-up, 30 samples at ss (startup_mc, own row) | at most 5000 us, every sample | | 3033 us (slowest) | |
+| start-up, 10 ms ramp (startup_slow, own row) | at most 15000 us from the ramp's start | | 11032 us | 11153 us |
+| supply edges, 0.7 V and 0.1 V in 1 us (step_recovery, own row) | back within 1 % by 1000 us | 103 us | 123 us | 90 us |
+| largest deviation on a 0.7 V / 0.1 V edge (line_step) | reported | 6.8 / 1.4 mV | 6.7 / 1.4 mV | 6.9 / 1.3 mV |
+| follower phase margin, 1.1 / 1.8 V (pm_buf) | at least 55 deg | 72.4 / 72.5 deg | 73.2 / 73.3 deg | 71.3 / 71.5 deg |
+| pre-regulator phase margin, 1.1 / 1.8 V (pm_preg) | at least 45 deg | 71.3 / 70.2 deg | 73.3 / 72.2 deg | 69.9 / 69.1 deg |
+| VREG (op) | reported | 0.852 V | 0.918 V | 0.778 V |
+| VREG over its highest stack (vreg_margin, own row; _mc on 30 samples) | at least 0.15 V | 0.226 V | 0.270 V; least 0.258 V | 0.167 V; least 0.155 V |
+| VDD pin over VREG (dropout_margin, own row; _mc on 30 samples) | at least 0.15 V | 0.348 V | 0.182 V; least 0.152 V | 1.022 V; least 0.993 V |
+| start-up currents once started, generator / pre-regulator (own rows) | at most 100 pA each | 0.55 / 0.04 pA | 0.43 / 0.002 pA | 1.54 / 1.04 pA |
+| generator current spread, 100 samples at tt (igen_spread, own row) | at most 10 % | 8.1 % | | |
+| least VDS - vdsat of the saturated devices (sat_margin, own row; _mc on 30 samples) | at least 2 VT | 4.11 VT | 4.44 VT; least 4.21 VT | 3.37 VT; least 2.91 VT |
+| Mb2's VDS over 4 VT + 20 mV (mb2_vds, own row) | at least 0 mV | 30.9 mV | 37.7 mV | 18.3 mV |
 | model against transistors (model) | at most 1000 uV | not built yet | | |
 
 Spread is sigma over mean of 100 fixed-seed mismatch samples of the op bench at tt, the
-follower's offset included. The figures not yet met, and the parts not yet built, are in
-`signoff/pending`, which `make test` prints. Output noise is not reported yet; it will come from
-`.noise`, labelled as such, with the datasheet.
+follower's offset included (3 sigma is 2.13 % of the mean, and every sample started, by
+`scripts/mismatch_summary.py` on that run). The generator's current is read at its six unit
+sinks on VBN. The VREG margins under mismatch are thin: the worst of 30 samples keeps 2 to
+5 mV, and the design notes give the three attempts behind them. The figures not yet met, and
+the parts not yet built, are in `signoff/pending`, which `make test` prints. Output noise is
+not reported yet; it will come from `.noise`, labelled as such, with the datasheet. The four
+crossings of the ranges are in the design notes (`make crossings`, not run in CI).
+
+## Layout
+
+The generator (bv_igen), its start-up (bv_su_igen) and the core (bv_core) are drawn by short
+Magic scripts in `layout/` from the kit's device generators, with straight wires, and extracted
+with capacitance only. The core's Mb units sit in one common-centroid column with end dummies;
+the Mt units sit in three isolated p-well islands inside one deep n-well (an Mt1 half, Mt2, the
+other Mt1 half, so the two groups share a centroid), and the 2 pF MIM capacitor is beside them.
+The generator's mirror units are interdigitated in one n-well, the eight pair units sit around
+XMN1, and Mr and Mrd run as rows of series units. The pre-regulator, its start-up and the
+follower are not drawn yet; they are simulated from their schematics, with estimated wire loads.
+
+![The drawn core](doc/bv_core_layout.png)
+
+| block | area | wiring capacitance (extracted) |
+|---|---|---|
+| bv_core | 2909 um2 (76.2 x 38.2 um) | 320 fF |
+| bv_igen | 7277 um2 (82.8 x 87.9 um) | 1198 fF |
+| bv_su_igen | 655 um2 (63.0 x 10.4 um) | 37 fF |
+
+The areas are the GDS bounding boxes and the capacitance is the sum of the extracted wire
+capacitors, as `make layout` prints them (bash scripts/layout.sh, run on the committed scripts).
+Area is reported and gates nothing.
 
 ## Use
 

@@ -99,8 +99,9 @@ their windows, with the generator at 46 % of its current and VOUT 2.5 % low. The
 holds the generator's current, as the follower's two bias sinks copy it, within 40 % of its
 running value and VOUT within 3 %. The running values, against temperature at each process, are
 in benches/running_values.json, written by scripts/running_values.py from the tc bench at tt, ss
-and ff. Over 100 samples at tt VOUT spreads with a sigma of 0.69 %, and the generator's current
-with 8.5 %, so neither band cuts into mismatch.
+and ff. Over 100 samples at tt VOUT spreads with a sigma of 0.71 % (its worst sample 2.2 % off the
+mean) and the generator's current with 8.1 %, so neither band cuts into mismatch (the README's
+run).
 
 ### Device names lost in the extraction
 Magic renumbers the devices of a drawn block (X0, X1, ...), so the op and sat benches could no
@@ -134,8 +135,9 @@ by 12 % (bench run op at tt, with mirror offsets inserted in a copy of the netli
 second review's case 1 in practice. The fix was the full Oguey form with Mr and Mrd well out of
 weak inversion, made of minimum-width lvt units of L = 80 um in all (Nd = 13, Nr = 8 of them),
 and composite mirror units with four times the area. The current's spread under mismatch went
-from 13 to 17 % to 7 % (24 samples) and is now 8.5 % over 100 samples (row igen_spread,
-the sign-off run at tt).
+from 13 to 17 % to 7 % (24 samples), and was 8.5 % over 100 samples in the sign-off run of the
+schematic. Read at the six unit sinks on VBN of the extracted core, it is 8.1 % (row
+igen_spread, the README's run).
 
 ### Wrong body on the self-cascode device
 In the first netlist XMN2's body was tied to its source node X. The current came out at 2.5 nA
@@ -228,16 +230,19 @@ slow core runs its cells lower while VT is at its highest.
 
 ## Mismatch at the corners
 
-30 fixed-seed samples (seed 1) at ss and ff, extracted core; each is a project row of CI.
+30 fixed-seed samples at ss and at ff, extracted core, from the clean-clone run
+`signoff run signoff/baivolt.toml` whose table is in the README (the sign-off's own seeds; the
+same samples as `signoff sim ... --samples 30 --seed 0`). Each is a project row of CI.
 
-| row | run | ss | ff |
-|---|---|---|---|
-| vreg_margin_mc (least, at least 0.15 V) | `signoff sim signoff/baivolt.toml op --corner ss,ff --samples 30 --seed 1` | 0.2693 V | 0.1530 V |
-| dropout_margin_mc (least, at least 0.15 V) | the same | 0.1548 V | 1.0112 V |
-| sat_margin_mc (least, at least 2 VT) | `signoff sim signoff/baivolt.toml sat --corner ss,ff --samples 30 --seed 1` | 4.29 VT | 2.86 VT |
-| startup_mc (slowest, at most 5000 us) | `signoff sim signoff/baivolt.toml startup --corner ss --samples 30 --seed 1` | 3305 us | |
+| row | ss | ff |
+|---|---|---|
+| vreg_margin_mc (least, at least 0.15 V) | 0.2575 V | 0.1548 V |
+| dropout_margin_mc (least, at least 0.15 V) | 0.1520 V | 0.9928 V |
+| sat_margin_mc (least, at least 2 VT) | 4.21 VT | 2.91 VT |
+| startup_mc (slowest, at most 5000 us) | 3033 us | not run |
 
-Every sample of those runs started.
+Every sample started. The start-up under mismatch runs at ss only, where the start-ups are
+weakest.
 
 ## Saturation listing
 
@@ -247,84 +252,84 @@ start-up devices, Mr (triode by design) and the stack units below the drain end 
 The drawn blocks' devices carry Magic's numbers, with the nets at their drain and source in
 brackets; the core's dummies are left out.
 
-The run is `signoff sim signoff/baivolt.toml sat --corner ss,ff --samples 30 --seed 1` (its two
-nominal runs; `make saturation` runs the same two): ss is 0 C at 1.1 V, ff is 70 C at 1.8 V. The
-table was printed by `scripts/sat_table.py` from the two sat_listing.txt files of that run. The
-margin is (VDS - vdsat)/VT, and the rule is at least 2 VT. The least is 3.23 VT, for the mirror
-output that feeds the diode stack Mrd (xigen.x30 and x68, on VR) at ff, where VREG is lowest,
-followed by the PMOS diode of the mirror (3.47 VT, on VBP) and Mb1 (3.54 VT, on V1).
+The run is `signoff sim signoff/baivolt.toml sat --corner ss,ff --samples 0`, the bench that `make
+saturation` runs: ss is 0 C at 1.1 V, ff is 70 C at 1.8 V. The table was printed by
+`scripts/sat_table.py` from the two sat_listing.txt files of that run. The margin is (VDS -
+vdsat)/VT, and the rule is at least 2 VT. The least is 3.37 VT, for the mirror output that feeds the
+diode stack Mrd (xigen.x30 and x68, on VR) at ff, where VREG is lowest, followed by the PMOS diode
+of the mirror (3.47 VT, on VBP) and Mb1 (3.54 VT, on V1).
 
 | device | ss VDS (V) | ss vdsat (V) | ss margin (VT = 23.54 mV) | ff VDS (V) | ff vdsat (V) | ff margin (VT = 29.57 mV) |
 |---|---|---|---|---|---|---|
-| xbuf.xm1a | 0.3905 | 0.0332 | 15.18 | 0.2031 | 0.0439 | 5.38 |
-| xbuf.xm2a | 0.4401 | 0.0332 | 17.28 | 0.1578 | 0.0439 | 3.85 |
-| xbuf.xm3a | 0.2943 | 0.0335 | 11.08 | 0.2012 | 0.0423 | 5.38 |
-| xbuf.xm4a | 0.2448 | 0.0335 | 8.98 | 0.2467 | 0.0423 | 6.91 |
-| xbuf.xmb1 | 0.5541 | 0.0378 | 21.94 | 1.5321 | 0.0486 | 50.17 |
-| xbuf.xmb2 | 0.5541 | 0.0378 | 21.94 | 1.5321 | 0.0486 | 50.17 |
-| xbuf.xmpd | 0.5459 | 0.0543 | 20.88 | 0.2679 | 0.0831 | 6.25 |
-| xbuf.xmt1 | 0.2969 | 0.0543 | 10.31 | 1.2536 | 0.0831 | 39.58 |
-| xbuf.xmt2 | 0.2969 | 0.0543 | 10.31 | 1.2536 | 0.0831 | 39.58 |
-| xbuf.xmt3 | 0.2969 | 0.0543 | 10.31 | 1.2536 | 0.0831 | 39.58 |
-| xbuf.xmt4 | 0.2969 | 0.0543 | 10.31 | 1.2536 | 0.0831 | 39.58 |
-| xcore.x0[vref/ic2] | 0.3227 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
+| xbuf.xm1a | 0.3904 | 0.0332 | 15.17 | 0.2032 | 0.0439 | 5.39 |
+| xbuf.xm2a | 0.4398 | 0.0332 | 17.28 | 0.1579 | 0.0440 | 3.85 |
+| xbuf.xm3a | 0.2941 | 0.0335 | 11.07 | 0.2014 | 0.0423 | 5.38 |
+| xbuf.xm4a | 0.2448 | 0.0335 | 8.98 | 0.2468 | 0.0423 | 6.92 |
+| xbuf.xmb1 | 0.5544 | 0.0378 | 21.95 | 1.5318 | 0.0486 | 50.16 |
+| xbuf.xmb2 | 0.5544 | 0.0378 | 21.95 | 1.5318 | 0.0486 | 50.16 |
+| xbuf.xmpd | 0.5456 | 0.0542 | 20.88 | 0.2682 | 0.0832 | 6.25 |
+| xbuf.xmt1 | 0.2972 | 0.0542 | 10.33 | 1.2534 | 0.0832 | 39.57 |
+| xbuf.xmt2 | 0.2972 | 0.0542 | 10.33 | 1.2534 | 0.0832 | 39.57 |
+| xbuf.xmt3 | 0.2972 | 0.0542 | 10.33 | 1.2534 | 0.0832 | 39.57 |
+| xbuf.xmt4 | 0.2972 | 0.0542 | 10.33 | 1.2534 | 0.0832 | 39.57 |
+| xcore.x0[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2227 | 0.0421 | 6.11 |
 | xcore.x10[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
-| xcore.x11[vref/ic2] | 0.3227 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
-| xcore.x12[v1/ic1] | 0.3229 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.11 |
+| xcore.x11[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2227 | 0.0421 | 6.11 |
+| xcore.x12[v1/ic1] | 0.3227 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
 | xcore.x13[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
-| xcore.x15[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
-| xcore.x16[v1/ic1] | 0.3229 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.11 |
+| xcore.x15[v1] | 0.1427 | 0.0366 | 4.51 | 0.1513 | 0.0466 | 3.54 |
+| xcore.x16[v1/ic1] | 0.3227 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
 | xcore.x18[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
 | xcore.x1[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
-| xcore.x22[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
-| xcore.x23[vref/ic2] | 0.3227 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
-| xcore.x24[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
-| xcore.x4[v1/ic1] | 0.3229 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.11 |
-| xcore.x7[v1/ic1] | 0.3229 | 0.0331 | 12.31 | 0.2229 | 0.0421 | 6.11 |
-| xcore.x8[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
-| xcore.x9[vref/ic2] | 0.3227 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.10 |
-| xigen.x0[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x104[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x10[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x115[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x121[ic1] | 0.4410 | 0.0328 | 17.34 | 0.3744 | 0.0435 | 11.19 |
-| xigen.x122[ic1] | 0.4410 | 0.0328 | 17.34 | 0.3744 | 0.0435 | 11.19 |
-| xigen.x12[vbn] | 0.4686 | 0.0366 | 18.35 | 0.3785 | 0.0467 | 11.22 |
-| xigen.x134[vbn] | 0.4195 | 0.0328 | 16.43 | 0.3476 | 0.0435 | 10.29 |
-| xigen.x136[vbp] | 0.4370 | 0.0328 | 17.17 | 0.1461 | 0.0436 | 3.47 |
-| xigen.x139[vr/xmd1_m1] | 0.4696 | 0.0415 | 18.19 | 0.3877 | 0.0541 | 11.28 |
-| xigen.x15[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x19[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x24[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x29[vbn] | 0.4686 | 0.0366 | 18.35 | 0.3785 | 0.0467 | 11.22 |
-| xigen.x30[vr] | 0.2586 | 0.0329 | 9.59 | 0.1390 | 0.0436 | 3.23 |
-| xigen.x36[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x37[ic2] | 0.2896 | 0.0329 | 10.91 | 0.2184 | 0.0435 | 5.92 |
-| xigen.x38[vbp] | 0.4370 | 0.0328 | 17.17 | 0.1461 | 0.0436 | 3.47 |
-| xigen.x43[vbn] | 0.4195 | 0.0328 | 16.43 | 0.3476 | 0.0435 | 10.29 |
-| xigen.x53[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x61[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x62[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x68[vr] | 0.2586 | 0.0329 | 9.59 | 0.1390 | 0.0436 | 3.23 |
-| xigen.x72[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x80[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x85[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x93[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xigen.x94[ic2] | 0.2896 | 0.0329 | 10.91 | 0.2184 | 0.0435 | 5.92 |
-| xigen.x9[vbp] | 0.3900 | 0.0355 | 15.06 | 0.5032 | 0.0447 | 15.50 |
-| xpreg.xmc | 0.4971 | 0.0373 | 19.54 | 1.4683 | 0.0473 | 48.05 |
-| xpreg.xmd | 0.4606 | 0.0383 | 17.94 | 0.1585 | 0.0519 | 3.60 |
-| xpreg.xmdd | 0.4028 | 0.0380 | 15.50 | 0.3269 | 0.0506 | 9.34 |
-| xpreg.xme | 0.2251 | 0.0417 | 7.79 | 1.2834 | 0.0548 | 41.55 |
-| xpreg.xmi | 0.4606 | 0.0348 | 18.09 | 0.1585 | 0.0482 | 3.73 |
-| xpreg.xmp1 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
-| xpreg.xmp2 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
-| xpreg.xmp3 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
-| xpreg.xmp4 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
-| xpreg.xmp5 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
-| xpreg.xmp6 | 0.1721 | 0.0383 | 5.68 | 1.0266 | 0.0519 | 32.96 |
-| xpreg.xms1 | 0.1423 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
-| xpreg.xms2 | 0.1423 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
-| xpreg.xms3 | 0.1423 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
-| xpreg.xms4 | 0.1423 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
-| xpreg.xmx | 0.4722 | 0.0348 | 18.58 | 0.1897 | 0.0482 | 4.78 |
+| xcore.x22[v1] | 0.1427 | 0.0366 | 4.51 | 0.1513 | 0.0466 | 3.54 |
+| xcore.x23[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2227 | 0.0421 | 6.11 |
+| xcore.x24[v1] | 0.1427 | 0.0366 | 4.51 | 0.1513 | 0.0466 | 3.54 |
+| xcore.x4[v1/ic1] | 0.3227 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
+| xcore.x7[v1/ic1] | 0.3227 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
+| xcore.x8[v1] | 0.1427 | 0.0366 | 4.51 | 0.1513 | 0.0466 | 3.54 |
+| xcore.x9[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2227 | 0.0421 | 6.11 |
+| xigen.x0[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x104[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x10[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x115[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x121[ic1] | 0.4310 | 0.0328 | 16.92 | 0.3789 | 0.0435 | 11.34 |
+| xigen.x122[ic1] | 0.4310 | 0.0328 | 16.92 | 0.3789 | 0.0435 | 11.34 |
+| xigen.x12[vbn] | 0.4684 | 0.0366 | 18.34 | 0.3787 | 0.0467 | 11.23 |
+| xigen.x134[vbn] | 0.4095 | 0.0328 | 16.00 | 0.3522 | 0.0435 | 10.44 |
+| xigen.x136[vbp] | 0.4368 | 0.0328 | 17.16 | 0.1462 | 0.0436 | 3.47 |
+| xigen.x139[vr/xmd1_m1] | 0.4693 | 0.0415 | 18.18 | 0.3880 | 0.0542 | 11.29 |
+| xigen.x15[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x19[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x24[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x29[vbn] | 0.4684 | 0.0366 | 18.34 | 0.3787 | 0.0467 | 11.23 |
+| xigen.x30[vr] | 0.2489 | 0.0329 | 9.18 | 0.1432 | 0.0436 | 3.37 |
+| xigen.x36[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x37[ic2] | 0.2797 | 0.0328 | 10.49 | 0.2229 | 0.0435 | 6.07 |
+| xigen.x38[vbp] | 0.4368 | 0.0328 | 17.16 | 0.1462 | 0.0436 | 3.47 |
+| xigen.x43[vbn] | 0.4095 | 0.0328 | 16.00 | 0.3522 | 0.0435 | 10.44 |
+| xigen.x53[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x61[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x62[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x68[vr] | 0.2489 | 0.0329 | 9.18 | 0.1432 | 0.0436 | 3.37 |
+| xigen.x72[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x80[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x85[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x93[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xigen.x94[ic2] | 0.2797 | 0.0328 | 10.49 | 0.2229 | 0.0435 | 6.07 |
+| xigen.x9[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
+| xpreg.xmc | 0.4975 | 0.0373 | 19.55 | 1.4680 | 0.0473 | 48.05 |
+| xpreg.xmd | 0.4603 | 0.0383 | 17.93 | 0.1587 | 0.0520 | 3.61 |
+| xpreg.xmdd | 0.3389 | 0.0340 | 12.95 | 0.2556 | 0.0436 | 7.17 |
+| xpreg.xme1 | 0.2031 | 0.0504 | 6.49 | 1.2407 | 0.0645 | 39.77 |
+| xpreg.xmi | 0.4603 | 0.0348 | 18.08 | 0.1587 | 0.0482 | 3.74 |
+| xpreg.xmp1 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
+| xpreg.xmp2 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
+| xpreg.xmp3 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
+| xpreg.xmp4 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
+| xpreg.xmp5 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
+| xpreg.xmp6 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
+| xpreg.xms1 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
+| xpreg.xms2 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
+| xpreg.xms3 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
+| xpreg.xms4 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
+| xpreg.xmx | 0.4719 | 0.0348 | 18.57 | 0.1899 | 0.0482 | 4.79 |
