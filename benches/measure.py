@@ -373,13 +373,16 @@ def bench_op():
     figure("igen_na", mean(column(table, "igen", path)) * 1e9)
 
 
+def supply_run(path):
+    """A transient table with the supply moved: its states, times, supply pin and VOUT."""
+    table = read_table(path)
+    return (rows_as_states(table, path), column(table, "time", path),
+            node_column(table, "vdd_pin", path), node_column(table, "vout", path))
+
+
 def bench_line():
     path = "line.dat"
-    table = read_table(path)
-    states = rows_as_states(table, path)
-    times = column(table, "time", path)
-    supply = node_column(table, "vdd_pin", path)
-    vout = node_column(table, "vout", path)
+    states, times, supply, vout = supply_run(path)
     sweep = [index for index, time in enumerate(times) if time >= LINE_SWEEP_START_S]
     if (not sweep or min(supply[i] for i in sweep) > 1.1 + 1e-3
             or max(supply[i] for i in sweep) < 1.8 - 1e-3):
@@ -683,11 +686,7 @@ def step_response(times, values, edge_time, end_time, before):
 
 def bench_line_step():
     path = "line_step.dat"
-    table = read_table(path)
-    states = rows_as_states(table, path)
-    times = column(table, "time", path)
-    supply = node_column(table, "vdd_pin", path)
-    vout = node_column(table, "vout", path)
+    states, times, supply, vout = supply_run(path)
     edges = supply_edges(times, supply)
     if len(edges) != len(STEP_EDGES):
         raise BenchError(f"{path}: {len(edges)} supply edges, expected {len(STEP_EDGES)}")

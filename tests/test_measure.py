@@ -400,3 +400,93 @@ def test_sat_rejects_a_garbled_log(tmp_path, capsys, change, message):
     captured = capsys.readouterr()
     assert "sat_margin_vt" not in captured.out
     assert message in captured.err
+
+
+# Supply steps
+
+def step_table(recoveries, before=0.308, ring=True):
+    """A line_step table: started, then the four edges at 8, 12, 20 and 24 ms, each followed by
+    VOUT off by 10 mV and decaying with the given time constant; the pin rings after each edge."""
+    levels = [(0.0, 1.1), (8e-3, 1.8), (12e-3, 1.1), (20e-3, 1.2), (24e-3, 1.3), (28e-3, 1.2)]
+    rows = [" time v(vout) v(vdd_pin) v(xdut.xo.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick)"
+            " v(xdut.xo.xsup.kick) ibias"]
+    # the supply, with 1 us edges; 1.1 V to 1.2 V moves slowly between 14 and 16 ms
+    def supply(time):
+        points = [(0.0, 1.1), (8e-3, 1.1), (8.001e-3, 1.8), (12e-3, 1.8), (12.001e-3, 1.1),
+                  (14e-3, 1.1), (16e-3, 1.2), (20e-3, 1.2), (20.001e-3, 1.3), (24e-3, 1.3),
+                  (24.001e-3, 1.2), (28e-3, 1.2)]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return points[-1][1]
+    edges = [8e-3, 12e-3, 20e-3, 24e-3]
+    times = sorted(set([round(index * 1e-5, 9) for index in range(2801)]
+                       + [round(edge + step * 1e-7, 10) for edge in edges for step in range(1, 60)]))
+    for time in times:
+        pin = supply(time)
+        if ring and any(1e-6 < time - edge < 5e-6 for edge in edges):
+            pin += 0.01 * (1 if round(time * 1e7) % 2 else -1)
+        value = before
+        for edge, tau in zip(edges, recoveries):
+            if time > edge:
+                value = before + 0.010 * math.exp(-(time - edge) / tau)
+        rows.append(f" {time:.9e} {value:.9e} {pin:.6f} 0.85 0.42 0.001 0.001 1.9e-9")
+    return "\n".join(rows) + "\n"
+
+
+def run_step(tmp_path, text):
+    write(tmp_path / "line_step.dat", text)
+    cwd = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        return measure.main(["measure.py", "line_step"])
+    finally:
+        os.chdir(cwd)
+
+
+def figures_of(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.strip().splitlines())}
+
+
+@pytest.mark.parametrize("recoveries, slowest", [
+    ((1e-4, 3e-4, 5e-5, 5e-5), 3e-4),
+    ((5e-5, 5e-5, 5e-5, 3e-4), 3e-4),
+])
+def test_line_step_known_recovery_and_slowest_edge(tmp_path, capsys, recoveries, slowest):
+    """10 mV decaying with tau leaves the 1 % band (3.08 mV) at tau * ln(10 / 3.08)."""
+    assert run_step(tmp_path, step_table(recoveries)) == 0
+    figures = figures_of(capsys.readouterr().out)
+    band = 0.01 * 0.308
+    assert figures["recovery_us"] == pytest.approx(slowest * math.log(0.010 / band) * 1e6, rel=2e-2)
+    assert figures["recovery_up7_us"] == pytest.approx(recoveries[0] * math.log(0.010 / band) * 1e6, rel=2e-2)
+    assert figures["peak_down1_mv"] == pytest.approx(10.0, rel=1e-2)
+
+
+def test_step_response_below_the_value_before():
+    times = [index * 1e-6 for index in range(4001)]
+    values = [0.30 - 0.02 * math.exp(-time / 2e-4) for time in times]
+    peak, recovery = measure.step_response(times, values, 0.0, 4e-3, 0.30)
+    assert peak == pytest.approx(0.02, rel=1e-3)
+    assert recovery == pytest.approx(2e-4 * math.log(0.02 / 0.003), rel=1e-2)
+
+
+def test_step_response_not_back_by_the_end_fails():
+    times = [index * 1e-6 for index in range(1001)]
+    values = [0.30 + 0.02 for _ in times]
+    with pytest.raises(BenchError, match="not back"):
+        measure.step_response(times, values, 0.0, 1e-3, 0.30)
+
+
+def test_supply_edges_merge_the_ringing():
+    text = step_table((5e-5,) * 4)
+    lines = text.splitlines()[1:]
+    times = [float(line.split()[0]) for line in lines]
+    supply = [float(line.split()[2]) for line in lines]
+    edges = measure.supply_edges(times, supply)
+    assert [round(times[start] * 1e3, 3) for start, _ in edges] == [8.0, 12.0, 20.0, 24.0]
+
+
+def test_line_step_refuses_a_missing_edge(tmp_path, capsys):
+    text = step_table((5e-5,) * 4).replace(" 1.300000 ", " 1.200000 ")
+    assert run_step(tmp_path, text) == 1
+    assert "supply edges" in capsys.readouterr().err

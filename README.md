@@ -57,6 +57,7 @@ ff) fixed-seed samples.
 | generator current spread, 100 samples at tt (igen_spread, own row) | at most 10 % | 8.1 % | | |
 | least VDS - vdsat of the saturated devices (sat_margin, own row; _mc on 30 samples) | at least 2 VT | 4.11 VT | 4.44 VT; least 4.21 VT | 3.37 VT; least 2.91 VT |
 | Mb2's VDS over 4 VT + 20 mV (mb2_vds, own row) | at least 0 mV | 30.9 mV | 37.7 mV | 18.3 mV |
+| area of the drawn blocks, core / generator / its start-up (make layout) | reported | 2909 / 7277 / 655 um2 | | |
 | model against transistors (model) | at most 1000 uV | not built yet | | |
 
 Spread is sigma over mean of 100 fixed-seed mismatch samples of the op bench at tt, the
