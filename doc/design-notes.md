@@ -118,6 +118,18 @@ turned its row into an error rather than a failure, and the fault check did not 
 circuit that is not started now gives no figure and exit status 0, so its row fails; a missing
 or garbled table still exits non-zero.
 
+### Supply edges counted from the pin's ringing
+The first line_step measurement found 24 supply edges where the deck has four (bench run
+line_step at ff): the 10 ohm and 5 nH source rings with the chip's capacitance for a few
+microseconds after each edge, and every swing was taken as an edge of its own. Fast points
+within 20 us of each other now make one edge, and an edge must move the supply by more than
+50 mV; the tests of the measurement feed it a ringing pin.
+
+### Block benches refused for their fixed rail
+The three block benches first failed to run: signoff refuses a deck that never uses {vdd}, and
+the drawn blocks run on the internal rail, which each block bench holds at 0.85 V at every
+corner. Each block's row now gives that reason, and the bench is unchanged.
+
 ### Layout scripts
 Saving a cell under a path before `gds write` renamed the GDS top cell to that path; each script
 writes the GDS first. A second run reloaded the previous run's .mag files and drew over them;
