@@ -12,16 +12,20 @@ SEED    ?= 1
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
+space := $(subst ,, )
+comma := ,
+
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tt corners crossings mismatch psrr startup saturation test layout layout-picture model-check tools corner-name
+.PHONY: all tt corners crossings mismatch psrr startup saturation test layout layout-picture model-params model-params-update model-check datasheet tools corner-name
 
 all: tt
 
 tools:
 	@command -v ngspice >/dev/null || { echo "ngspice not found: it is needed for every bench"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff not found: it runs every bench and the sign-off"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog not found: it runs the model"; exit 1; }
 
 corner-name:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -63,13 +67,32 @@ saturation: tools layout
 	$(SIM) sat --corner ss,ff --samples 0 --out build/saturation
 	@for corner in ss ff; do echo; echo "$$corner:"; cat build/saturation/spec/sat/$$corner/sat_listing.txt; done
 
-# The measurement tests, the drawn blocks built from their scripts, then every configuration
-# in signoff/ (each drawn block alone, then the whole circuit)
+# The measurement and model tests, the drawn blocks built from their scripts, the model's
+# parameters characterised again, then every configuration in signoff/ (each drawn block
+# alone, then the whole circuit, whose [[rebuilt]] compares the parameters with model/params)
 test: tools layout
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending, open items:"; cat signoff/pending; echo
 	@for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
+	$(MAKE) --no-print-directory model-params
 	signoff run $(CONFIG)
+
+# The datasheet (datasheet/, not run in CI): its runs at tt, ss and ff, the noise and the
+# current by block at tt, 100 mismatch samples of op at tt, the model against the transistors
+# at tt, ss and ff, then the curves in doc/ and the
+# table in doc/datasheet.md. matplotlib is installed here, for this target only. JOBS=N limits
+# the cores signoff uses.
+DATASHEET := signoff sim datasheet/baivolt_datasheet.toml $(if $(JOBS),-j $(JOBS))
+
+datasheet: tools layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	@mkdir -p build/datasheet
+	$(DATASHEET) tc line startup line_step op --corner tt,ss,ff --samples 0 --out build/datasheet/corners | tee build/datasheet/corners.log
+	$(DATASHEET) psrr --corner tt,ss,ff --at vdd=1.1 --samples 0 --out build/datasheet/psrr | tee build/datasheet/psrr.log
+	$(DATASHEET) noise idd_blocks --corner tt --samples 0 --out build/datasheet/tt | tee build/datasheet/tt.log
+	$(DATASHEET) op --corner tt --samples 100 --seed 1 --out build/datasheet/mismatch | tee build/datasheet/mismatch.log
+	$(DATASHEET) model_check --corner tt,ss,ff --samples 0 --out build/datasheet/model | tee build/datasheet/model.log
+	$(PYTHON) scripts/datasheet.py --out build/datasheet
 
 # Draw and extract bv_core, bv_igen and bv_su_igen; print their areas and wiring capacitance
 layout:
@@ -80,5 +103,23 @@ layout:
 layout-picture: layout
 	$${PYTHON_EXE:?PYTHON_EXE not set: it names the Python with the klayout module} scripts/layout_png.py
 
-model-check:
-	@echo "make model-check: the model is not built yet"; exit 1
+# The model's parameter files: bench model_params characterises at tt, ss and ff (block runs on
+# the extracted core) and the files are gathered in build/model/params, which the sign-off's
+# [[rebuilt]] compares with the committed model/params. model-params-update copies them there.
+model-params: tools
+	@for block in $(DRAWN); do test -f build/layout/$$block.gds || \
+	  { echo "build/layout/$$block.gds missing: run make layout"; exit 1; }; done
+	rm -rf build/model
+	$(SIM) model_params --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/model/sim
+	@mkdir -p build/model/params
+	@for corner in $(CORNERS); do \
+	  cp build/model/sim/spec/model_params/$$corner/params/$$corner.svh build/model/params/ || exit 1; done
+	@ls build/model/params
+
+model-params-update: model-params
+	cp build/model/params/*.svh model/params/
+
+# The model against the transistors at one corner (CORNER=tt): the grid with both values
+model-check: tools corner-name layout
+	$(SIM) model_check --corner $(CORNER) --samples 0 --out build/model-check
+	@echo; cat build/model-check/spec/model_check/$(CORNER)/grid.txt

@@ -708,6 +708,109 @@ def bench_line_step():
     figure("recovery_us", worst * 1e6)
 
 
+# Output noise (.noise) and supply current by block: benches of the datasheet
+
+NOISE_BAND_HZ = (0.1, 10.0)     # noise: the integrated band, 0.1 to 10 Hz
+NOISE_SPOTS_HZ = (("noise1_nv", 1.0), ("noise100_nv", 100.0), ("noise10k_nv", 1e4))
+NOISE_TOTAL_AGREE = 0.02        # noise: own integral and ngspice's within 2 %
+BLOCKS = ("preg", "su_preg", "igen", "su_igen", "core", "buf")
+BLOCKS_SUM_BAND = 0.01          # idd_blocks: the blocks' ground currents sum to the supply's within 1 %
+
+
+def noise_density(frequencies, density, frequency):
+    """Spectral density at a frequency, linear in log(density) against log(frequency)."""
+    if min(density) <= 0.0:
+        raise BenchError("spectral density is zero or negative")
+    return math.exp(interpolate_log(frequencies, [math.log(value) for value in density], frequency))
+
+
+def integrated_noise(frequencies, density, low, high):
+    """RMS noise over low..high from a spectral density (unit/sqrt(Hz)): the square root of the
+    integral of density squared, each interval taken as a power law (exact for flat and 1/f)."""
+    if len(frequencies) != len(density) or len(frequencies) < 2:
+        raise BenchError("noise spectrum needs two points or more")
+    if min(density) <= 0.0:
+        raise BenchError("spectral density is zero or negative")
+    if not (frequencies[0] <= low * (1 + 1e-9) and frequencies[-1] >= high * (1 - 1e-9)) or low >= high:
+        raise BenchError(f"{low:g} to {high:g} Hz not inside the sweep "
+                         f"{frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    total = 0.0
+    for index in range(1, len(frequencies)):
+        f1, f2 = frequencies[index - 1], frequencies[index]
+        if f2 <= f1:
+            raise BenchError("noise frequencies not increasing")
+        left, right = max(f1, low), min(f2, high)
+        if right <= left:
+            continue
+        p1, p2 = density[index - 1] ** 2, density[index] ** 2
+        slope = math.log(p2 / p1) / math.log(f2 / f1)
+        start = p1 * (left / f1) ** slope
+        if abs(slope + 1.0) < 1e-9:
+            total += start * left * math.log(right / left)
+        else:
+            total += start * left / (slope + 1.0) * ((right / left) ** (slope + 1.0) - 1.0)
+    return math.sqrt(total)
+
+
+def read_printed(path, name):
+    """The value of one ngspice `print NAME > file` line, 'NAME = number'."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: missing")
+    values = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split("=")
+            if len(fields) == 2 and fields[0].strip() == name:
+                try:
+                    values.append(float(fields[1]))
+                except ValueError:
+                    raise BenchError(f"{path}: '{fields[1].strip()}' is not a number") from None
+    if len(values) != 1 or not math.isfinite(values[0]):
+        raise BenchError(f"{path}: {len(values)} finite values of {name}, expected one")
+    return values[0]
+
+
+def bench_noise():
+    """Output noise from .noise at the started operating point: density at three frequencies,
+    and the integral over 0.1 to 10 Hz, checked against ngspice's own integral of that band."""
+    read_state("noise_op.dat")
+    path = "noise.dat"
+    table = read_table(path)
+    frequencies = column(table, "frequency", path)
+    density = column(table, "onoise_spectrum", path)
+    spots = [(name, noise_density(frequencies, density, frequency)) for name, frequency in NOISE_SPOTS_HZ]
+    rms = integrated_noise(frequencies, density, *NOISE_BAND_HZ)
+    reference = read_printed("noise_total.txt", "onoise_total")
+    if abs(rms - reference) > NOISE_TOTAL_AGREE * abs(reference):
+        raise BenchError(f"integrated noise {rms * 1e6:.4g} uV against ngspice's {reference * 1e6:.4g} uV: "
+                         f"more than {NOISE_TOTAL_AGREE:.0%} apart")
+    for name, value in spots:
+        figure(name, value * 1e9)
+    figure("noise_01_10_uv", rms * 1e6)
+
+
+def bench_idd_blocks():
+    """Supply current by block from the ground ammeters, the last 1 ms of a started transient;
+    the blocks must sum to the supply's current within 1 %."""
+    path = "idd_blocks.dat"
+    table = read_state(path)
+    times = column(table, "time", path)
+    stop = times[-1]
+    currents = {block: window_mean(times, column(table, f"i_{block}", path), stop - 1e-3, stop)
+                for block in BLOCKS}
+    total = window_mean(times, column(table, "idd", path), stop - 1e-3, stop)
+    if total <= 0.0:
+        raise BenchError(f"{path}: supply current {total:.4g} A is not positive")
+    blocks = sum(currents.values())
+    if abs(blocks - total) > BLOCKS_SUM_BAND * total:
+        raise BenchError(f"{path}: the blocks sum to {blocks * 1e9:.4g} nA, the supply gives "
+                         f"{total * 1e9:.4g} nA: more than {BLOCKS_SUM_BAND:.0%} apart")
+    for block in BLOCKS:
+        figure(f"idd_{block}_na", currents[block] * 1e9)
+    figure("idd_total_na", total * 1e9)
+    figure("idd_balance_pct", (blocks - total) / total * 100.0)
+
+
 BENCHES = {
     "op": bench_op,
     "line": bench_line,
@@ -720,6 +823,8 @@ BENCHES = {
     "pm_buf": bench_pm,
     "pm_preg": bench_pm,
     "sat": bench_sat,
+    "noise": bench_noise,
+    "idd_blocks": bench_idd_blocks,
 }
 
 

@@ -53,9 +53,17 @@ and its included limits; faults are its ``[[fault]]`` entries.
    * - R6
      - the core depends on its current, so block runs alone mislead the model
      - medium
-     - generator and core characterised together with their real currents; the model carries
-       a term in ln I
-     - not built yet: the model, its row and its test stand in ``signoff/pending``
+     - generator and core characterised together with their real currents
+       (``model/decks/blocks.sp``); the model carries a term C0 (T/T0) ln(I/I_char) fitted on
+       runs at -10 % and +10 % core current at each characterisation temperature; the
+       parameters are characterised again in CI and compared with the committed ones. This
+       core's term is about 1.2 mV for 10 % (two stacked cells, 12.9 mV per e-fold at tt),
+       not the 0.5 mV of one cell
+     - row model at every corner; project row model_lni (the whole circuit with the core's
+       current 10 % higher, ``model/decks/current.sp``: the model's ln I term within 10 % of
+       the circuit's change) at every corner; the ``[[rebuilt]]`` entry on
+       ``model/params/*.svh``; fault buf_mirror_width (fails rebuilt); known-answer test
+       ``current_27c`` and ``current_70c`` in ``tests/test_model.py``
    * - S1
      - a self-cascode generator with every NMOS in weak inversion has no defined current
      - high
@@ -66,8 +74,12 @@ and its included limits; faults are its ``[[fault]]`` entries.
        supply and temperature range
      - medium
      - the model check's grid always holds the four corners of the range and interior points
-       that were not characterisation points
-     - not built yet: stands in ``signoff/pending`` with the model
+       that were not characterisation points: 1.1, 1.35, 1.6 and 1.8 V at 0, 15, 35, 55 and
+       70 C, against characterisation at 1.1, 1.2, 1.45 and 1.8 V and 0 to 70 C in 10 C steps
+     - row model (``model_check.vref_err_uv``, the largest difference over that grid) at every
+       corner; ``check_grid_plan`` in ``model/check.py`` refuses a grid without the range's
+       corners or without interior points off the characterisation, with its test in
+       ``tests/test_model.py``
    * - L1
      - a fast upward supply step re-arms the pre-regulator's start-up: VOUT 0.18 V off and
        back within 1 % only after 1.6 ms at ff

@@ -6,6 +6,10 @@ Reads the log of `signoff sim ... op line tc --corner tt,ss,ff` (the lines "BENC
 signoff/baivolt.toml gives a layout are extracted, the rest schematic. Then the drawn blocks'
 areas, from build/layout/summary.txt (written by make layout). Exits non-zero when a corner
 lacks one of the four figures.
+Under each corner's transistor row, the model's row: model/baivolt.sv with the committed
+parameters (model/params/CORNER.svh) run in Icarus at the corner's supply and temperature, its
+TC by the box method over 0 to 70 C in 5 C steps (as the tc bench) and its line change on the
+line bench's ramp (1.1 to 1.8 V in 20 ms, model/tb_line.sv) at the corner's temperature.
 """
 
 import os
@@ -14,6 +18,9 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import check  # noqa: E402  (runs the model in Icarus on a list of points)
+from characterise import CharacteriseError  # noqa: E402
 
 LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 COLUMNS = (
@@ -48,6 +55,27 @@ def netlist_mark(config=os.path.join(ROOT, "signoff", "baivolt.toml")):
     return "extracted " + ", ".join(drawn) + "; rest schematic" if drawn else "schematic"
 
 
+def corner_conditions(path=os.path.join(ROOT, "signoff", "baivolt.limits.toml")):
+    with open(path, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def model_figures(corner, vdd, temp, work):
+    """Vref, TC (box, ppm/C), line change (uV) and supply current (nA) of the model."""
+    temps = [5.0 * step for step in range(15)]
+    supplies = [round(1.1 + 0.05 * step, 3) for step in range(15)]
+    params = os.path.join(ROOT, "model", "params")
+    points = [(vdd, temp)] + [(vdd, t) for t in temps]
+    values = check.model_grid(work, params, {"corner": corner}, points)
+    own = values[(vdd, temp)]
+    tc_values = [values[(vdd, t)]["vout"] for t in temps]
+    mean = sum(tc_values) / len(tc_values)
+    return {"vref_v": own["vout"],
+            "tc_ppm": (max(tc_values) - min(tc_values)) / (mean * 70.0) * 1e6,
+            "dvref_uv": check.model_line(work, params, corner, temp) * 1e6,
+            "idd_na": own["idd"] * 1e9}
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: corner_table.py LOG", file=sys.stderr)
@@ -72,6 +100,18 @@ def main(argv):
             else:
                 cells.append(form.format(value))
         print(f"| {corner} | " + " | ".join(cells) + f" | {mark} |")
+        conditions = corner_conditions().get(corner)
+        if conditions is None:
+            missing.append(f"{corner}: no corner in signoff/baivolt.limits.toml")
+            continue
+        try:
+            model = model_figures(corner, conditions["vdd"], conditions["temp"],
+                                  os.path.join(ROOT, "build", "corners_model", corner))
+        except CharacteriseError as error:
+            missing.append(f"{corner} model: {error}")
+            continue
+        cells = [form.format(model[name]) for _, _, name, _, form in COLUMNS]
+        print(f"| {corner} | " + " | ".join(cells) + f" | model (model/params/{corner}.svh) |")
     if missing:
         print("corner_table.py: missing " + ", ".join(missing), file=sys.stderr)
         return 1

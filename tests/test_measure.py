@@ -434,14 +434,19 @@ def step_table(recoveries, before=0.308, ring=True):
     return "\n".join(rows) + "\n"
 
 
-def run_step(tmp_path, text):
-    write(tmp_path / "line_step.dat", text)
+def run_bench(tmp_path, bench, text):
+    """Write BENCH.dat in tmp_path and run measure.py BENCH there; its exit status."""
+    write(tmp_path / f"{bench}.dat", text)
     cwd = os.getcwd()
     os.chdir(tmp_path)
     try:
-        return measure.main(["measure.py", "line_step"])
+        return measure.main(["measure.py", bench])
     finally:
         os.chdir(cwd)
+
+
+def run_step(tmp_path, text):
+    return run_bench(tmp_path, "line_step", text)
 
 
 def figures_of(out):
@@ -490,3 +495,164 @@ def test_line_step_refuses_a_missing_edge(tmp_path, capsys):
     text = step_table((5e-5,) * 4).replace(" 1.300000 ", " 1.200000 ")
     assert run_step(tmp_path, text) == 1
     assert "supply edges" in capsys.readouterr().err
+
+
+# Output noise
+
+def decade_grid(low, high, per_decade=20):
+    count = round(math.log10(high / low) * per_decade)
+    return [low * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def test_flat_noise_integrates_to_density_times_root_bandwidth():
+    frequencies = decade_grid(0.1, 1e6)
+    density = [100e-9] * len(frequencies)
+    expected = 100e-9 * math.sqrt(10.0 - 0.1)
+    assert measure.integrated_noise(frequencies, density, 0.1, 10.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_one_over_f_noise_integrates_to_its_logarithm():
+    """Density squared K/f: the power over 0.1 to 10 Hz is K ln(100), whatever the grid."""
+    k = (5e-6) ** 2
+    for frequencies in (decade_grid(0.1, 1e6), decade_grid(0.05, 20.0, 7)):
+        density = [math.sqrt(k / frequency) for frequency in frequencies]
+        expected = math.sqrt(k * math.log(100.0))
+        assert measure.integrated_noise(frequencies, density, 0.1, 10.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_density_between_points_follows_the_power_law():
+    frequencies = [1.0, 100.0]
+    density = [1e-6, 1e-7]   # 1/sqrt(f)
+    assert measure.noise_density(frequencies, density, 10.0) == pytest.approx(1e-6 / math.sqrt(10.0), rel=1e-12)
+    with pytest.raises(BenchError, match="outside"):
+        measure.noise_density(frequencies, density, 1e3)
+
+
+@pytest.mark.parametrize("frequencies, density, message", [
+    ([1.0, 10.0, 100.0], [1e-7, 1e-7, 1e-7], "not inside"),       # starts above 0.1 Hz
+    ([0.1, 1.0, 10.0], [1e-7, 0.0, 1e-7], "zero or negative"),
+    ([0.1, 1.0, 10.0], [1e-7, -1e-7, 1e-7], "zero or negative"),
+])
+def test_integrated_noise_refuses_what_it_cannot_integrate(frequencies, density, message):
+    with pytest.raises(BenchError, match=message):
+        measure.integrated_noise(frequencies, density, 0.1, 10.0)
+
+
+NOISE_CASE = os.path.join(CASES, "noise")
+NOISE_K = (5e-6) ** 2          # 1/f corner of the written spectrum: 5 uV/sqrt(Hz) at 1 Hz ...
+NOISE_FLOOR = (200e-9) ** 2    # ... over a flat 200 nV/sqrt(Hz)
+
+
+def noise_spectrum_text():
+    rows = [" frequency         onoise_spectrum"]
+    for frequency in decade_grid(0.1, 1e6):
+        rows.append(f" {frequency:.10e} {math.sqrt(NOISE_K / frequency + NOISE_FLOOR):.10e}")
+    return "\n".join(rows) + "\n"
+
+
+def run_noise(tmp_path, spectrum=None, total=None, state=None):
+    """The noise bench's post step on its three files: None writes the good one, False none."""
+    expected = math.sqrt(NOISE_K * math.log(100.0) + NOISE_FLOOR * 9.9)
+    if spectrum is not False:
+        write(tmp_path / "noise.dat", noise_spectrum_text() if spectrum is None else spectrum)
+    if total is not False:
+        write(tmp_path / "noise_total.txt", f"onoise_total = {expected:.6e}\n" if total is None else total)
+    write(tmp_path / "noise_op.dat", open(os.path.join(NOISE_CASE, "noise_op.dat")).read()
+          if state is None else state)
+    cwd = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        return measure.main(["measure.py", "noise"]), expected
+    finally:
+        os.chdir(cwd)
+
+
+def test_noise_bench_known_figures(tmp_path, capsys):
+    status, expected = run_noise(tmp_path)
+    assert status == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["noise1_nv"] == pytest.approx(math.sqrt(NOISE_K + NOISE_FLOOR) * 1e9, rel=1e-4)
+    assert figures["noise100_nv"] == pytest.approx(math.sqrt(NOISE_K / 100 + NOISE_FLOOR) * 1e9, rel=1e-4)
+    assert figures["noise10k_nv"] == pytest.approx(math.sqrt(NOISE_K / 1e4 + NOISE_FLOOR) * 1e9, rel=1e-4)
+    # the sum of a 1/f and a flat part is not a power law between points: 20 a decade is close
+    assert figures["noise_01_10_uv"] == pytest.approx(expected * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("no total", "noise_total.txt: missing"),
+    ("garbled total", "not a number"),
+    ("twice the total", "apart"),
+    ("no spectrum", "noise.dat: missing"),
+    ("garbled spectrum", "not a number"),
+    ("short sweep", "not inside"),
+])
+def test_noise_bench_fails_on_missing_or_garbled_input(tmp_path, capsys, kind, message):
+    spectrum, total = None, None
+    if kind == "no total":
+        total = False
+    elif kind == "no spectrum":
+        spectrum = False
+    elif kind == "garbled total":
+        total = "onoise_total = 1.2e-05x\n"
+    elif kind == "twice the total":
+        total = f"onoise_total = {2 * math.sqrt(NOISE_K * math.log(100.0) + NOISE_FLOOR * 9.9):.6e}\n"
+    elif kind == "garbled spectrum":
+        spectrum = noise_spectrum_text().replace("1.0000000000e+00 ", "1.0000000000e+00x ", 1)
+    elif kind == "short sweep":
+        spectrum = "\n".join(noise_spectrum_text().splitlines()[:1] + noise_spectrum_text().splitlines()[21:]) + "\n"
+    status, _ = run_noise(tmp_path, spectrum, total)
+    assert status == 1
+    captured = capsys.readouterr()
+    assert "noise_01_10_uv" not in captured.out
+    assert message in captured.err
+
+
+def test_noise_of_a_circuit_that_is_off_gives_no_figure(tmp_path, capsys):
+    state = open(os.path.join(NOISE_CASE, "noise_op.dat")).read().replace("3.08000000e-01", "1.00000000e-02")
+    status, _ = run_noise(tmp_path, state=state)
+    assert status == 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "not a started circuit" in captured.err
+
+
+# Supply current by block
+
+IDD_CASE = os.path.join(CASES, "idd_blocks", "idd_blocks.dat")
+IDD_KNOWN = {"preg": 8.7, "su_preg": 0.0026, "igen": 4.2, "su_igen": 0.00026, "core": 2.8, "buf": 13.3}
+
+
+def run_idd(tmp_path, text):
+    return run_bench(tmp_path, "idd_blocks", text)
+
+
+def test_idd_blocks_known_currents(tmp_path, capsys):
+    assert run_idd(tmp_path, open(IDD_CASE).read()) == 0
+    figures = figures_of(capsys.readouterr().out)
+    for block, value in IDD_KNOWN.items():
+        assert figures[f"idd_{block}_na"] == pytest.approx(value, rel=1e-6)
+    assert figures["idd_total_na"] == pytest.approx(sum(IDD_KNOWN.values()), rel=1e-5)
+
+
+@pytest.mark.parametrize("scale", [1.015, 0.985])
+def test_idd_blocks_that_miss_the_total_fail(tmp_path, capsys, scale):
+    """A supply current 1.5 % off the blocks' sum, either way: the run fails with no figure."""
+    lines = open(IDD_CASE).read().splitlines()
+    index = lines[0].split().index("idd")
+    changed = [lines[0]] + [" " + " ".join(f"{float(field) * scale:.9e}" if column == index else field
+                                           for column, field in enumerate(line.split()))
+                            for line in lines[1:]]
+    assert run_idd(tmp_path, "\n".join(changed) + "\n") == 1
+    captured = capsys.readouterr()
+    assert "idd_total_na" not in captured.out
+    assert "apart" in captured.err
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(" i_core", " i_cores"), "no column i_core"),
+    (lambda text: text.replace("2.800000000e-09", "2.8e-09x"), "not a number"),
+    (lambda text: "\n".join(text.splitlines()[:1] + text.splitlines()[60:]) + "\n", "not covered"),
+])
+def test_idd_blocks_refuse_garbled_input(tmp_path, capsys, change, message):
+    assert run_idd(tmp_path, change(open(IDD_CASE).read())) == 1
+    assert message in capsys.readouterr().err

@@ -1,0 +1,30 @@
+* Baivolt model check: the whole circuit on the check grid of supply and temperature
+* The grid holds the four corners of the range (1.1 and 1.8 V at 0 and 70 C) and points
+* between them that are not characterisation points (1.35 and 1.6 V; 15, 35 and 55 C).
+.include $ROOT/spice/baivolt.spice
+.include $ROOT/benches/nodeset.inc
+
+vsup vsrc 0 {vdd}
+rsup vsrc vsl 10
+lsup vsl vdd_pin 5n
+
+xdut vdd_pin 0 vout baivolt
+cload vout 0 5p
+
+* reltol 1e-5 as the tc bench: each point within a microvolt of its solution
+.include $ROOT/benches/options.inc
+.options reltol=1e-5
+.control
+set num_threads=1
+foreach t 0 15 35 55 70
+  option temp=$t
+  foreach s 1.1 1.35 1.6 1.8
+    alter vsup dc = $s
+    op
+    let ib = (@m.xdut.xo.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xo.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]) / 2
+    let idd = -i(vsup)
+    echo "grid $t $s $&v(vout) $&v(xdut.vreg) $&v(xdut.xo.vbn) $&v(xdut.xo.xsui.kick) $&v(xdut.xo.xsup.kick) $&ib $&idd"
+  end
+end
+.endc
+.end

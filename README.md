@@ -58,16 +58,20 @@ ff) fixed-seed samples.
 | least VDS - vdsat of the saturated devices (sat_margin, own row; _mc on 30 samples) | at least 2 VT | 4.11 VT | 4.44 VT; least 4.21 VT | 3.37 VT; least 2.91 VT |
 | Mb2's VDS over 4 VT + 20 mV (mb2_vds, own row) | at least 0 mV | 30.9 mV | 37.7 mV | 18.3 mV |
 | area of the drawn blocks, core / generator / its start-up (make layout) | reported | 2909 / 7277 / 655 um2 | | |
-| model against transistors (model) | at most 1000 uV | not built yet | | |
+| model against transistors, largest Vref difference over the grid (model) | at most 1000 uV | MODEL_TT | MODEL_SS | MODEL_FF |
+| model's ln I term against the transistors, core current +10 % (model_lni, own row) | within 10 % | LNI_TT | LNI_SS | LNI_FF |
 
 Spread is sigma over mean of 100 fixed-seed mismatch samples of the op bench at tt, the
 follower's offset included (3 sigma is 2.13 % of the mean, and every sample started, by
 `scripts/mismatch_summary.py` on that run). The generator's current is read at its six unit
 sinks on VBN. The VREG margins under mismatch are thin: the worst of 30 samples keeps 2 to
 5 mV, and the design notes give the three attempts behind them. The figures not yet met, and
-the parts not yet built, are in `signoff/pending`, which `make test` prints. Output noise is
-not reported yet; it will come from `.noise`, labelled as such, with the datasheet. The four
+the parts not yet built, are in `signoff/pending`, which `make test` prints. The four
 crossings of the ranges are in the design notes (`make crossings`, not run in CI).
+
+The datasheet, `doc/datasheet.md`, has the electrical characteristics (min, typical and max over
+tt, ss and ff), the output noise from `.noise`, the supply current by block, the model's
+agreement, and the curves; its figures come from the runs of `make datasheet`, which it names.
 
 ## Layout
 
@@ -103,7 +107,7 @@ Other targets run single benches through `signoff sim`:
 
 | target | what it runs |
 |---|---|
-| `make corners` | op, line and tc at tt, ss and ff, ending in a table of Vref, TC, line change and current per corner |
+| `make corners` | op, line and tc at tt, ss and ff, ending in a table of Vref, TC, line change and current per corner, each corner with the model's row beside the transistors' |
 | `make mismatch SEED=N` | 100 mismatch samples of op at tt (seed 1 by default), then sigma/mean and 3 sigma of Vref, the worst sample and any sample that did not start |
 | `make crossings` | the shortest bench of each block at the four crossings of the ranges (ss 0 C 1.1 V and ff 70 C 1.1 V with the passives the other way, ss 70 C 1.8 V, ff 0 C 1.8 V), from `crossings/` |
 | `make psrr VDD=V` | rejection at each decade from 1 Hz to 1 MHz at tt |
@@ -111,15 +115,18 @@ Other targets run single benches through `signoff sim`:
 | `make saturation` | VDS minus vdsat of every device meant saturated, at ss and ff |
 | `make layout` | draws bv_core, bv_igen and bv_su_igen with Magic, extracts them, and prints each block's area and wiring capacitance |
 | `make layout-picture` | redraws `doc/bv_core_layout.png` from the built GDS |
-| `make model-check` | not built yet: it stops with a message and a non-zero status |
+| `make model-check CORNER=C` | the model against the whole circuit at one corner (tt by default): characterisation, the grid with both values at each point, and the ln I check |
+| `make model-params` | characterises the model at tt, ss and ff into `build/model/params` (`make model-params-update` copies the files to `model/params`) |
+| `make datasheet` | the datasheet's runs, its curves in `doc/` and its generated tables (installs matplotlib; not run in CI) |
 
 An unknown corner, or a missing ngspice, signoff, Magic or kit, stops the target with a message
 naming it.
 
 ## Tools
 
-The project needs ngspice (45), Magic with the SKY130 kit under PDK_ROOT, Python 3 with pytest
-and the klayout module, and `signoff`, the sign-off command of this machine's image. `signoff run signoff/baivolt.toml` judges every row of the specification and the
+The project needs ngspice (45), Magic with the SKY130 kit under PDK_ROOT, Icarus Verilog and
+Verilator for the model, Python 3 with pytest, numpy and the klayout module (matplotlib for
+`make datasheet` only), and `signoff`, the sign-off command of this machine's image. `signoff run signoff/baivolt.toml` judges every row of the specification and the
 project's own rows, and `signoff run signoff/CELL.toml` each drawn block alone (DRC, LVS,
 extraction and one row on the block); the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list, and the design is not signed off.
@@ -133,9 +140,11 @@ OPEN means that everything that failed is on the pending list, and the design is
 | `benches/` | plain ngspice decks, one a bench (the drawn blocks' own decks among them), `measure.py`, which turns their tables into figures, and `running_values.json`, the started circuit's current and Vref against temperature (generated by `scripts/running_values.py`) |
 | `signoff/` | `baivolt.toml` (cells, benches, the project's rows, faults), the locked limits it includes, one configuration for each drawn block, and `pending` |
 | `crossings/` | the configuration with the four crossing corners, for `make crossings` only |
-| `scripts/` | the layout build (`layout.sh`), its picture (`layout_png.py`), the corner, saturation and mismatch summaries, and the running values' generator |
-| `tests/` | tests of the measurement code; the inputs written here are in `tests/cases/`, the planted faults in `tests/cases/faults/` |
-| `doc/` | design notes (failures, fixes, crossings, mismatch at the corners, the saturation listing), the review table `design_review.rst` and the picture of the drawn core |
+| `datasheet/` | the configuration of the datasheet's runs (the sign-off's, with the noise and current-by-block benches), for `make datasheet` only |
+| `model/` | the real-number model `baivolt.sv`, its generated parameters `params/`, the characteriser and the model check with their decks (`decks/`) and Icarus benches |
+| `scripts/` | the layout build (`layout.sh`), its picture (`layout_png.py`), the corner, saturation and mismatch summaries, the running values' generator, and the datasheet's curves and tables (`datasheet.py`) |
+| `tests/` | tests of the measurement code and of the model and its fits; the inputs written here are in `tests/cases/`, the planted faults in `tests/cases/faults/` |
+| `doc/` | the datasheet and its curves, design notes (failures, fixes, the model, crossings, mismatch at the corners, the saturation listing), the review table `design_review.rst` and the picture of the drawn core |
 
 ## Benches
 
@@ -159,14 +168,29 @@ temperature, before it prints anything. The start-up bench also needs the last 5
 | pm_buf, pm_preg | Tian's double injection at VINN or VFB of the open-loop top level | pm_deg, ugf_hz |
 | sat | the started operating point | sat_margin_vt, mb2_vds_margin_mv, and the listing sat_listing.txt |
 | core_block, igen_block, su_igen_block | each drawn block alone, on a bench rail of 0.85 V | core_vref_v, iu_na, su_igen_kick_na |
+| model_check | command: characterisation, the model in Icarus and the whole circuit on the grid, and the core's current 10 % higher | vref_err_uv, lni_err_pct, and the figures behind them |
+| model_params | command: characterisation alone, for `make model-params` | v0_v, c0_mv, fit_vref_uv, t_start_us |
+| noise, idd_blocks | `.noise` at VOUT; the current in each block's ground (datasheet only, in `datasheet/`) | noise densities and 0.1 to 10 Hz integral; idd by block |
 
 ## Model
 
-The model is not built yet. It will be real-number SystemVerilog giving Vref against temperature
-and supply, with a term in the logarithm of the core's current, the supply current, first-order
-rejection and start-up time, from block runs at the same corner (the generator and the core
-together, with their own currents). Its check against the whole circuit must always include the
-four corners of the range (1.1 and 1.8 V at 0 and 70 C), whether or not they were
-characterisation points, and interior points of VDD and temperature that were not. A grid that
-leaves out the ends of the range can miss a drop of the whole circuit's Vref near 1.1 V that block
-runs with a healthy VREG do not show.
+`model/baivolt.sv` is the real-number SystemVerilog model (VDD, VSS, TEMP in; VOUT and IDD out;
+one parameter set a process corner). Its equations are at its top: Vref against temperature
+(second order) and supply, with a term in the logarithm of the core's current; the supply
+current; first-order supply rejection; VOUT held at 0 V until the start-up time after VDD
+crosses its start level. `model/characterise.py` writes `model/params/CORNER.svh` from block
+runs at that corner on the sign-off's own cells: the generator and the core together with their
+own currents (and with the core's current moved by -10 % and +10 %), the pre-regulator and the
+follower, each on bench sources (`model/decks/blocks.sp`); the whole circuit's rejection, start
+level and start-up. `make model-params` runs it at tt, ss and ff into `build/model/params`,
+`make model-params-update` copies those files to `model/params`, and the sign-off's `[[rebuilt]]`
+entry fails when the committed files differ from the ones CI builds.
+
+Bench model_check (`model/check.py`) characterises at the corner, runs the model in Icarus and
+the whole circuit on 20 points (1.1, 1.35, 1.6 and 1.8 V at 0, 15, 35, 55 and 70 C: the four
+corners of the range, and sixteen points off the characterisation grid of 1.1, 1.2, 1.45 and
+1.8 V by 0 to 70 C in 10 C steps), and prints vref_err_uv, the largest difference. It also runs
+the whole circuit with the core's current 10 % higher and compares the change of Vref with the
+model's ln I term (row model_lni). The model's known-answer tests (`tests/test_model.py`, on
+typed parameters in `tests/cases/model/`) run from `make test`. The datasheet says how to use the
+model, what it leaves out, and its agreement at each corner.

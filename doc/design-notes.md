@@ -49,6 +49,26 @@ corners and the saturation listing of the present netlist.
 
 ## Failures and fixes
 
+### Model characterisation: first cuts
+- The copy of the rail current that loads the pre-regulator in `model/decks/blocks.sp` had its
+  sign reversed: it fed VREG instead of loading it, and VREG sat at 1.39 V with 1.1 V on the pin.
+  ngspice's i(V) of a source that feeds its load is negative; the F source now has gain -1.
+- Loop counters and the run's supply, kept as vectors, vanished after each `op` (a vector
+  belongs to the plot that was current when it was made): the loops ran once. The deck now uses
+  `repeat` and a shell variable (`set`) for the supply. ngspice still exits 0 after such errors,
+  so the characteriser reads the log and fails on any line that starts with "Error".
+- Icarus would not pass a string parameter from a bench's parameter to the model's; the model
+  check and the line bench choose the corner with a compile-time define.
+
+### Datasheet runs: first cuts
+- `wrdata` of ngspice's integrated noise (`onoise_total`) writes its name twice, as the noise
+  plot has no scale vector, and the table reader took it for a complex pair. The noise bench now
+  prints the total to a file of its own, which `measure.py` reads by name.
+- The line plot first showed only the 20 ms ramp and spanned 45 uV at ss, against the bench's
+  76.7 uV: the bench's window also holds the 2 ms hold at 1.8 V, where VOUT still moves. The plot
+  now covers the bench's window and `scripts/datasheet.py` checks its span against the figure.
+- At full colour one plot was 61 kB; the plots are saved with a 64-colour palette (10 to 16 kB).
+
 ### A supply step re-armed the pre-regulator's start-up
 A 0.7 V supply edge in 1 us, on a started circuit, coupled about 0.9 of itself through the
 start-up's capacitor onto the kick gate. The half-unit release could not hold it, the kick
@@ -221,6 +241,69 @@ tolerance of 1e-3 lets each operating point stop up to 0.3 mV short on a 0.3 V n
 size of the whole box. The tc deck now runs at reltol 1e-5, where the two nodesets agree within
 0.3 ppm/C at every corner (bench runs tc at tt, ss and ff). The line figure, from a transient, moved
 by 0.1 uV between reltol 1e-3 and 1e-4 and was left as it is.
+
+## The model
+
+`model/baivolt.sv` is a real-number SystemVerilog module (pins VDD, VSS and VOUT as reals, the
+die temperature as a real input, the supply current as a real output; the corner's parameter
+set by a string parameter). Its equations are in its header: Vref as V0 + A1 dT + A2 dT^2 +
+S (VDD - 1.2 V) + C0 (T/T0) ln(I_core/I_char); IDD as I0 (1 + B1 dT + B2 dT^2)(1 + G (VDD -
+1.2 V)); the supply's change through a first-order rejection (the DC value, the frequency from
+which the rejection falls, and its floor); VOUT held at 0 V until VDD has stayed above its start
+level for the start-up time.
+
+**Characterisation.** `model/characterise.py` runs, at each corner, with the sign-off's models
+and cells (the drawn blocks extracted):
+
+- `model/decks/blocks.sp`: three block circuits in one deck. The generator, its start-up and the
+  core sit on a bench rail with their own currents (ammeters between the generator's outputs
+  and the core); the pre-regulator and its start-up sit on VDD, biased by a copy of the
+  generator's VBN and loaded by a copy of the rail current; the follower sits on VDD, driven by
+  the core's VREF. At each point the bench rail is set three times to the pre-regulator's VREG
+  (the rail loop closed by relaxation; the characteriser requires the rail within 0.1 mV of VREG
+after the third pass). Grid: 1.1,
+  1.2, 1.45 and 1.8 V at 0 to 70 C in 10 C steps; and at each temperature, at the corner's
+  supply, the core's current moved by -10 % and +10 % through F sources on the ammeters.
+- `benches/psrr.sp` (the rejection), `model/decks/floor.sp` (a DC sweep of the supply downward
+  from the started circuit: the start level is the lowest supply that holds VOUT within 1 % of
+  its 1.1 V value) and `benches/startup.sp` (the start-up time, from the crossing of the start
+  level on the 100 us ramp to VOUT within 1 %).
+
+The fits are least squares (numpy). Vref's residual is 21 to 36 uV, the ln I slope's PTAT fit
+72 to 98 uV per e-fold (under 1 % of the slope), the supply current's 0.4 %, the rejection's
+0.7 to 0.8 dB (make model-params, the committed files' header lines). The committed
+`model/params/*.svh` are copied from `make model-params`; CI characterises again and the
+sign-off's `[[rebuilt]]` entry compares the two.
+
+**The check.** `model/check.py` (bench model_check) characterises at the corner, runs the whole
+circuit (`baivolt`, extracted core) on a grid of 1.1, 1.35, 1.6 and 1.8 V at 0, 15, 35, 55 and
+70 C, runs the model on the same points in Icarus (`model/tb_grid.sv`), and prints the largest
+difference. The grid holds the range's four corners; sixteen of its twenty points lie off the
+characterisation grid in supply or temperature, six of them in both. Bench runs
+`signoff sim signoff/baivolt.toml model_check --corner tt` and `--corner ss,ff` (extracted core):
+
+| corner | vref_err_uv (at most 1000) | where | ln I: circuit / model, +10 % | supply current, largest difference |
+|---|---|---|---|---|
+| tt | 21.5 uV | 55 C, 1.1 V | 1223 / 1227 uV (0.30 %) | 0.36 % |
+| ss | 22.6 uV | 55 C, 1.1 V | 1109 / 1112 uV (0.23 %) | 0.38 % |
+| ff | 36.2 uV | 70 C, 1.8 V | 1416 / 1406 uV (0.71 %) | 0.45 % |
+
+The whole circuit's operating points match the block runs' to about a microvolt at the same
+supply and temperature (tt, 1.2 V: 0.301372 V in both at 0 C), so the error is the fit's: Vref
+against temperature has a small cubic part that a quadratic leaves at the ends and near 55 C.
+
+**The core's current.** With two stacked cells, Vref moves by about 12.9 mV per e-fold of the
+core's current at tt (C0; 12.8 mV ss, 12.9 mV ff), about 1.2 mV for 10 %: twice the estimate for
+one cell. The term is close to proportional to absolute temperature (11.7 mV per e-fold at 0 C,
+14.8 mV at 70 C at tt). The generator's 8.1 % current spread under mismatch therefore moves Vref
+by about 1 mV sigma, against the 2.1 mV sigma (0.71 %) of the row spread.
+
+**Line against the ramp.** The model's DC line over 1.1 to 1.8 V is about 10 uV at every corner;
+the line bench measures 38 to 77 uV because its ramp (35 mV/ms) reaches the output through the
+rejection above its pole (3 to 4 Hz). On the same ramp the model gives 36.4 uV at tt (bench
+38.3), 31.5 uV at ff (39.8) and 44.6 uV at ss (76.7): at ss near 1.1 V the pass device works
+near its dropout, where the rejection is weaker than the single figure that the model carries
+(`make corners`, which lists both).
 
 ## Crossings
 
