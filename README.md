@@ -31,7 +31,9 @@ clean clone of the present netlists (CI's command, `bash .ci/run`), at the corne
 figures at ss and ff, which no row judges, are from the same run's op bench. The netlists are
 the extracted layouts of bv_igen, bv_su_igen and bv_core (capacitance only) and the schematics
 of bv_preg, bv_su_preg and bv_buf (junction areas, estimated wire loads); signoff's own table
-calls such a mix "schematic". The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, resistors and
+calls such a mix "schematic". That CI run (782 s in all, on 8 cores) ended in SIGNOFF PASS for
+signoff/baivolt.toml and for each drawn block's configuration, with every planted fault caught
+and nothing pending. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, resistors and
 capacitors high) and ff (1.8 V, 70 C, low). Mismatch rows use the sign-off's 100 (tt) or 30 (ss,
 ff) fixed-seed samples.
 
@@ -58,8 +60,8 @@ ff) fixed-seed samples.
 | least VDS - vdsat of the saturated devices (sat_margin, own row; _mc on 30 samples) | at least 2 VT | 4.11 VT | 4.44 VT; least 4.21 VT | 3.37 VT; least 2.91 VT |
 | Mb2's VDS over 4 VT + 20 mV (mb2_vds, own row) | at least 0 mV | 30.9 mV | 37.7 mV | 18.3 mV |
 | area of the drawn blocks, core / generator / its start-up (make layout) | reported | 2909 / 7277 / 655 um2 | | |
-| model against transistors, largest Vref difference over the grid (model) | at most 1000 uV | MODEL_TT | MODEL_SS | MODEL_FF |
-| model's ln I term against the transistors, core current +10 % (model_lni, own row) | within 10 % | LNI_TT | LNI_SS | LNI_FF |
+| model against transistors, largest Vref difference over the grid (model) | at most 1000 uV | 21.5 uV | 22.6 uV | 36.2 uV |
+| model's ln I term against the transistors, core current +10 % (model_lni, own row) | within 10 % | 0.30 % (circuit 1223, model 1227 uV) | 0.23 % (1109, 1112 uV) | 0.71 % (1416, 1406 uV) |
 
 Spread is sigma over mean of 100 fixed-seed mismatch samples of the op bench at tt, the
 follower's offset included (3 sigma is 2.13 % of the mean, and every sample started, by
