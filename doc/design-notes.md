@@ -289,13 +289,15 @@ characterisation grid in supply or temperature, six of them in both. Bench runs
 | ff | 36.2 uV | 70 C, 1.8 V | 1416 / 1406 uV (0.71 %) | 0.45 % |
 
 The whole circuit's operating points match the block runs' to about a microvolt at the same
-supply and temperature (tt, 1.2 V: 0.301372 V in both at 0 C), so the error is the fit's: Vref
+supply and temperature (tt, 1.2 V, 0 C: 0.301372 V in the tc bench behind
+benches/running_values.json and in the block runs of make model-params), so the error is the
+fit's: Vref
 against temperature has a small cubic part that a quadratic leaves at the ends and near 55 C.
 
 **The core's current.** With two stacked cells, Vref moves by about 12.9 mV per e-fold of the
 core's current at tt (C0; 12.8 mV ss, 12.9 mV ff), about 1.2 mV for 10 %: twice the estimate for
 one cell. The term is close to proportional to absolute temperature (11.7 mV per e-fold at 0 C,
-14.8 mV at 70 C at tt). The generator's 8.1 % current spread under mismatch therefore moves Vref
+14.8 mV at 70 C at tt, from the current runs of the tt characterisation in make model-params). The generator's 8.1 % current spread under mismatch therefore moves Vref
 by about 1 mV sigma, against the 2.1 mV sigma (0.71 %) of the row spread.
 
 **Line against the ramp.** The model's DC line over 1.1 to 1.8 V is about 10 uV at every corner;
@@ -303,7 +305,8 @@ the line bench measures 38 to 77 uV because its ramp (35 mV/ms) reaches the outp
 rejection above its pole (3 to 4 Hz). On the same ramp the model gives 36.4 uV at tt (bench
 38.3), 31.5 uV at ff (39.8) and 44.6 uV at ss (76.7): at ss near 1.1 V the pass device works
 near its dropout, where the rejection is weaker than the single figure that the model carries
-(`make corners`, which lists both).
+(`scripts/corner_table.py`, as make corners runs it, on the log of the last `make corners` run,
+whose transistor figures equal the sign-off run's).
 
 ## Crossings
 
