@@ -1,7 +1,7 @@
 # Baivolt: benches through signoff, the project's tests, and the documents' plots.
 
 CONFIG  := signoff/baivolt.toml
-BENCHES := op line line_step tc psrr startup startup_slow pm_buf pm_preg sat
+BENCHES := op line line_step tc psrr startup startup_slow pm_buf pm_preg sat pd wake pd_toggle brownout pd_supply
 DRAWN   := bv_core bv_igen bv_su_igen
 CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_high,ff_cold_high
 CORNERS := tt ss ff
@@ -51,7 +51,7 @@ mismatch: tools layout
 
 # The shortest bench of each block at the crossings of the ranges (crossings/, not run in CI)
 crossings: tools layout
-	signoff sim crossings/baivolt_crossings.toml op sat pm_preg pm_buf startup line_step \
+	signoff sim crossings/baivolt_crossings.toml op sat pm_preg pm_buf startup line_step pd \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
 	@echo; cat build/crossings/spec/table.md
 

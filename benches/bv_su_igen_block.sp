@@ -1,8 +1,13 @@
-* bv_su_igen block alone: VREG ramp 0 to 0.85 V in 100 us, PMOS diode on VBP, VBN stepped at 1 ms
+* bv_su_igen block alone: EN ramped 0 to {vdd} in 100 us, PMOS diode on VBP, VBN stepped at 1 ms
 
-* the regulated rail, ramped through a source impedance
-vreg vrs 0 pwl(0 0 100u 0.85)
-rreg vrs vreg 1k
+* EN as the input block drives it on a supply ramp, through a source impedance
+ven ens 0 pwl(0 0 100u {vdd})
+ren ens en 1k
+* PDV low, through a source impedance
+vpdv pdvs 0 0
+rpdv pdvs pdv 1k
+* the regulated rail of the VBP load, held at its level
+vreg vreg 0 0.85
 * the generator's VBN: held at 0 V through the ramp, up to its level at 1 ms
 vbn vbs 0 pwl(0 0 1m 0 1.01m 0.45)
 rbn vbs vbn 100k
@@ -12,12 +17,12 @@ xmp2 mp vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=20
 * ammeter: current from the load into the block's VBP
 vm vbp vbpin 0
 
-xdut vreg 0 vbn vbpin bv_su_igen
+xdut en 0 vbn vbpin pdv bv_su_igen
 
 .include $ROOT/benches/options.inc
 .control
 set num_threads=1
-save v(vreg) v(vbn) v(vbp) v(xdut.kick) i(vm)
+save v(en) v(vbn) v(vbp) v(xdut.kick) i(vm)
 tran 1u 3m 0 5u
 * sentinels: a measure that misses its point leaves these and prints nothing
 let ik = -1

@@ -644,6 +644,7 @@ STEP_MERGE_S = 20e-6      # line_step: fast points this close are one edge
 STEP_BEFORE_S = 0.5e-3     # line_step: the value before an edge is the mean over this window
 STEP_BAND = 0.01           # line_step: back within 1 % of the value before the edge
 STEP_EDGES = ((1.1, 1.8), (1.8, 1.1), (1.2, 1.3), (1.3, 1.2))
+STEP_FIRST_S = 1e-3        # line_step: edges are looked for after the start-up ramp
 
 
 def supply_edges(times, supply):
@@ -687,7 +688,8 @@ def step_response(times, values, edge_time, end_time, before):
 def bench_line_step():
     path = "line_step.dat"
     states, times, supply, vout = supply_run(path)
-    edges = supply_edges(times, supply)
+    # the start-up ramp from 0 V (and the pin's ringing on it) is not one of the bench's edges
+    edges = [edge for edge in supply_edges(times, supply) if times[edge[0]] >= STEP_FIRST_S]
     if len(edges) != len(STEP_EDGES):
         raise BenchError(f"{path}: {len(edges)} supply edges, expected {len(STEP_EDGES)}")
     worst = 0.0
@@ -708,12 +710,205 @@ def bench_line_step():
     figure("recovery_us", worst * 1e6)
 
 
+# Power-down: PD edges found on the PD pin, the figures after each
+
+PD_HIGH_SHARE = 0.5       # PD is up where it stands above half its highest level
+PD_FALL_SHARE = 0.98      # a fall starts where PD leaves 98 % of its high level
+PD_VREG_SHARE = 0.01      # pd: VREG is discharged under 1 % of its running level
+PD_VOUT_AFTER_S = 1e-3    # pd: VOUT is judged from 1 ms after PD rises ...
+PD_IDD_WINDOW_S = 1e-3    # ... and the supply current over 1 ms ...
+PD_IDD_GUARD_S = 0.1e-3   # ... that ends 0.1 ms before PD falls
+SUPPLY_IDD_AFTER_S = 1e-3     # pd_supply: the current 1 ms after each edge ...
+SUPPLY_IDD_WINDOW_S = 0.2e-3  # ... averaged over 0.2 ms
+BROWNOUT_LOW_V = 0.6      # brownout: the dip is where the supply pin is under this
+BROWNOUT_BEFORE_S = 0.1e-3    # brownout: the started state is read this long before the dip
+
+
+def pd_pulses(times, pd):
+    """(rise, fall_start, fall_end) times of each PD pulse, in time order.
+
+    rise is the first point above half the high level; fall_start is the last point at or
+    above 98 % of the high level before PD drops under half of it again; fall_end is the first
+    point under half. A pulse still high at the end of the table has no fall and is refused."""
+    high = max(pd)
+    if high <= 0.5:
+        raise BenchError(f"PD never rises (highest {high:.3f} V)")
+    pulses = []
+    index = 0
+    count = len(times)
+    while index < count:
+        if pd[index] > PD_HIGH_SHARE * high:
+            rise = times[index]
+            last_high = index
+            while index < count and pd[index] > PD_HIGH_SHARE * high:
+                if pd[index] >= PD_FALL_SHARE * high:
+                    last_high = index
+                index += 1
+            if index == count:
+                raise BenchError(f"PD still high at the end of the table (risen at {rise * 1e3:g} ms)")
+            pulses.append((rise, times[last_high], times[index]))
+        index += 1
+    return pulses
+
+
+def index_at(times, time):
+    """Index of the last point at or before time."""
+    if time < times[0] or time > times[-1]:
+        raise BenchError(f"{time * 1e3:g} ms outside the table")
+    found = 0
+    for index, value in enumerate(times):
+        if value <= time:
+            found = index
+        else:
+            break
+    return found
+
+
+def wake_time(times, vout, start, stop):
+    """Settling of VOUT within 1 % of its value at stop, counted from start (a fall of PD or
+    the supply's return); the last 5 ms before stop must be flat, as in the start-up bench."""
+    window = [(time, value) for time, value in zip(times, vout) if start <= time <= stop]
+    if len(window) < 3:
+        raise BenchError(f"no points from {start * 1e3:g} to {stop * 1e3:g} ms")
+    settled = settle_time([time for time, _ in window], [value for _, value in window])
+    return settled - start
+
+
+def bench_pd():
+    path = "pd.dat"
+    table = read_table(path)
+    states = rows_as_states(table, path)
+    times = column(table, "time", path)
+    pd = node_column(table, "pd", path)
+    vout = node_column(table, "vout", path)
+    pulses = pd_pulses(times, pd)
+    if len(pulses) != 1:
+        raise BenchError(f"{path}: {len(pulses)} PD pulses, expected one")
+    rise, fall, _ = pulses[0]
+    require_started(states[index_at(times, rise) - 1], f"{path} before PD rises")
+    require_started(states[-1], f"{path} at the end, after PD falls")
+    if fall - rise <= max(PD_VOUT_AFTER_S, PD_IDD_WINDOW_S + PD_IDD_GUARD_S):
+        raise BenchError(f"{path}: PD high for only {(fall - rise) * 1e3:g} ms")
+    held = [value for time, value in zip(times, vout) if rise + PD_VOUT_AFTER_S <= time <= fall]
+    figure("pd_vout_mv", max(abs(value) for value in held) * 1e3)
+    vreg = node_column(table, "vreg", path)
+    before = vreg[index_at(times, rise) - 1]
+    low = [time for time, value in zip(times, vreg) if rise <= time <= fall and value < PD_VREG_SHARE * before]
+    if not low:
+        raise BenchError(f"{path}: VREG never under {PD_VREG_SHARE:.0%} of its level while PD is high")
+    figure("vreg_discharge_us", (low[0] - rise) * 1e6)
+    idd = window_mean(times, column(table, "idd", path), fall - PD_IDD_GUARD_S - PD_IDD_WINDOW_S,
+                      fall - PD_IDD_GUARD_S)
+    figure("idd_pd_pa", idd * 1e12)
+    figure("wake_us", wake_time(times, vout, fall, times[-1]) * 1e6)
+
+
+WAKE_CASES = ("min_1ns", "min_1ms", "10ms_1ns", "10ms_1ms")
+
+
+def bench_wake():
+    path = "wake.dat"
+    table = read_table(path)
+    states = rows_as_states(table, path)
+    times = column(table, "time", path)
+    pulses = pd_pulses(times, node_column(table, "pd", path))
+    if len(pulses) != len(WAKE_CASES):
+        raise BenchError(f"{path}: {len(pulses)} PD pulses, expected {len(WAKE_CASES)}")
+    vout = node_column(table, "vout", path)
+    require_started(states[index_at(times, pulses[0][0]) - 1], f"{path} before the first PD pulse")
+    worst = 0.0
+    for number, (name, (rise, fall, _)) in enumerate(zip(WAKE_CASES, pulses)):
+        stop = pulses[number + 1][0] if number + 1 < len(pulses) else times[-1]
+        end = index_at(times, stop) - (1 if number + 1 < len(pulses) else 0)
+        require_started(states[end], f"{path} after PD pulse {number + 1} ({name})")
+        wake = wake_time(times, vout, fall, times[end])
+        figure(f"wake_{name}_us", wake * 1e6)
+        figure(f"pd_{name}_high_us", (fall - rise) * 1e6)
+        worst = max(worst, wake)
+    figure("wake_us", worst * 1e6)
+
+
+def bench_pd_toggle():
+    path = "pd_toggle.dat"
+    table = read_table(path)
+    states = rows_as_states(table, path)
+    times = column(table, "time", path)
+    pulses = pd_pulses(times, node_column(table, "pd", path))
+    if len(pulses) != 5:
+        raise BenchError(f"{path}: {len(pulses)} PD pulses, expected 5")
+    require_started(states[index_at(times, pulses[0][0]) - 1], f"{path} before the first PD pulse")
+    require_started(states[-1], f"{path} at the end")
+    figure("toggle_wake_us", wake_time(times, node_column(table, "vout", path),
+                                       pulses[-1][1], times[-1]) * 1e6)
+
+
+def bench_brownout():
+    path = "brownout.dat"
+    table = read_table(path)
+    states = rows_as_states(table, path)
+    times = column(table, "time", path)
+    supply = node_column(table, "vdd_pin", path)
+    dips = [index for index in range(len(times)) if times[index] > 1e-3 and supply[index] < BROWNOUT_LOW_V]
+    if not dips:
+        raise BenchError(f"{path}: the supply never dips under {BROWNOUT_LOW_V} V")
+    first, last = dips[0], dips[-1]
+    if any(supply[index] >= BROWNOUT_LOW_V for index in range(first, last + 1)):
+        raise BenchError(f"{path}: more than one dip under {BROWNOUT_LOW_V} V")
+    lowest = min(supply[first:last + 1])
+    require_started(states[index_at(times, times[first] - BROWNOUT_BEFORE_S)], f"{path} before the dip")
+    require_started(states[-1], f"{path} at the end")
+    # the return starts at the dip's last point near its floor
+    floor_points = [index for index in range(first, last + 1) if supply[index] <= lowest + 0.02]
+    back = times[floor_points[-1]]
+    figure("brownout_floor_v", lowest)
+    figure("brownout_low_us", (back - times[first]) * 1e6)
+    figure("brownout_us", wake_time(times, node_column(table, "vout", path), back, times[-1]) * 1e6)
+
+
+def supply_moves(times, supply):
+    """Times at which the supply starts or ends a move: the end of the first ramp from 0 V, then
+    the end of each fast edge (supply_edges)."""
+    top = max(supply)
+    ramp_end = None
+    for time, value in zip(times, supply):
+        if value >= 0.99 * supply[index_at(times, min(times[-1], time + 1e-3))] and value > 0.5:
+            ramp_end = time
+            break
+    if ramp_end is None:
+        raise BenchError(f"the supply never rises (highest {top:.3f} V)")
+    return ramp_end, [times[stop] for start, stop in supply_edges(times, supply)
+                      if times[start] > ramp_end + SUPPLY_IDD_AFTER_S]
+
+
+def bench_pd_supply():
+    path = "pd_supply.dat"
+    table = read_table(path)
+    times = column(table, "time", path)
+    supply = node_column(table, "vdd_pin", path)
+    pd = node_column(table, "pd", path)
+    vout = node_column(table, "vout", path)
+    idd = column(table, "idd", path)
+    ramp_end, edges = supply_moves(times, supply)
+    if len(edges) != 2:
+        raise BenchError(f"{path}: {len(edges)} fast supply edges, expected 2")
+    if min(pd[index_at(times, ramp_end):]) < PD_HIGH_SHARE * max(pd):
+        raise BenchError(f"{path}: PD not high throughout")
+    currents = []
+    for moment in [ramp_end] + edges:
+        start = moment + SUPPLY_IDD_AFTER_S
+        currents.append(window_mean(times, idd, start, start + SUPPLY_IDD_WINDOW_S))
+    figure("pd_supply_vout_mv", max(abs(value) for value in vout) * 1e3)
+    figure("pd_supply_idd_pa", max(currents) * 1e12)
+    figure("pd_supply_vreg_mv", max(abs(value) for value, time in zip(node_column(table, "vreg", path), times)
+                                    if time >= ramp_end + SUPPLY_IDD_AFTER_S) * 1e3)
+
+
 # Output noise (.noise) and supply current by block: benches of the datasheet
 
 NOISE_BAND_HZ = (0.1, 10.0)     # noise: the integrated band, 0.1 to 10 Hz
 NOISE_SPOTS_HZ = (("noise1_nv", 1.0), ("noise100_nv", 100.0), ("noise10k_nv", 1e4))
 NOISE_TOTAL_AGREE = 0.02        # noise: own integral and ngspice's within 2 %
-BLOCKS = ("preg", "su_preg", "igen", "su_igen", "core", "buf")
+BLOCKS = ("in", "preg", "su_preg", "igen", "su_igen", "core", "buf")
 BLOCKS_SUM_BAND = 0.01          # idd_blocks: the blocks' ground currents sum to the supply's within 1 %
 
 
@@ -823,6 +1018,11 @@ BENCHES = {
     "pm_buf": bench_pm,
     "pm_preg": bench_pm,
     "sat": bench_sat,
+    "pd": bench_pd,
+    "wake": bench_wake,
+    "pd_toggle": bench_pd_toggle,
+    "brownout": bench_brownout,
+    "pd_supply": bench_pd_supply,
     "noise": bench_noise,
     "idd_blocks": bench_idd_blocks,
 }

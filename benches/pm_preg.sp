@@ -6,7 +6,10 @@ vsup vsrc 0 {vdd}
 rsup vsrc vsl 10
 lsup vsl vdd_pin 5n
 
-xdut vdd_pin 0 vout vreg vfb vout 0 baivolt_open
+* PD from the digital rail's driver, through its output resistance, held low
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+xdut vdd_pin 0 vout vreg vfb vout 0 0 pd baivolt_open
 cload vout 0 5p
 
 * injection at the break from VREG (driver) to VFB (sense)

@@ -5,7 +5,10 @@ vsup vsrc 0 pwl(0 0 100u {vdd})
 rsup vsrc vsl 10
 lsup vsl vdd_pin 5n
 
-xdut vdd_pin 0 vout baivolt
+* PD from the digital rail's driver, through its output resistance, held low
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+xdut vdd_pin 0 vout pd baivolt
 cload vout 0 5p
 
 .include $ROOT/benches/options.inc

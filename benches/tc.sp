@@ -6,7 +6,10 @@ vsup vsrc 0 {vdd}
 rsup vsrc vsl 10
 lsup vsl vdd_pin 5n
 
-xdut vdd_pin 0 vout baivolt
+* PD from the digital rail's driver, through its output resistance, held low
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+xdut vdd_pin 0 vout pd baivolt
 cload vout 0 5p
 
 * reltol 1e-5: the default 1e-3 lets each operating point stop 0.3 mV short on a 0.3 V node,

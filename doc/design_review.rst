@@ -2,8 +2,9 @@ Baivolt design review
 =====================
 
 This table keeps the findings of the reviews of Baivolt: R1 to R6 from the review of the plan,
-S1 and S2 from the second review of the plan, and L1 to L5 from the review of the first whole
-circuit. Each line gives the failing case, its severity, the fix (or the reason for none) and
+S1 and S2 from the second review of the plan, L1 to L5 from the review of the first whole
+circuit, D1 to D5 from the review of the drawn core, the model and the datasheet, and V1 to V13
+from the reviews of the plan of version 2. Each line gives the failing case, its severity, the fix (or the reason for none) and
 the row, bench check, fault or run that covers it. Rows are those of ``signoff/baivolt.toml``
 and its included limits; faults are its ``[[fault]]`` entries.
 
@@ -119,6 +120,115 @@ and its included limits; faults are its ``[[fault]]`` entries.
      - low
      - this file; the documents moved to ``doc/``
      - this file
+   * - D1
+     - two MIM capacitors larger than one kit MIM can be drawn (bv_preg's 55 um, bv_core's 32 um)
+     - medium
+     - bv_preg's 6 pF is four units of 27.5 x 27.5 um; bv_core's 2 pF is redrawn as units with the
+       trims, which redraw the core
+     - rows pm_preg and psrr at every corner on the four units; bv_core's drc (its 32 um unit
+       stays until the core is redrawn, the next part of version 2)
+   * - D2
+     - row su_preg_off read only the kick device, not the start-up's whole ground current
+     - medium
+     - bv_su_preg's ground comes out of the top level as its own port (VSSP) through an ammeter in
+       bench op
+     - row su_preg_off on that ground current, every corner
+   * - D3
+     - the datasheet's Vref minimum and maximum left out mismatch
+     - medium
+     - the nominal row is labelled so, and a second row adds 3 sigma of fixed-seed mismatch
+       samples at tt, ss and ff
+     - the datasheet's generated table (``make datasheet``)
+   * - D4
+     - the drawn blocks' own rows could not fail on a gross slip (a factor of 8 on the current)
+     - medium
+     - one row a corner, about +-30 % on the generator's unit current and +-15 mV on the core's
+       VREF around that corner's value
+     - rows igen_iu_tt, igen_iu_ss, igen_iu_ff (``signoff/bv_igen.toml``) and core_vref_tt,
+       core_vref_ss, core_vref_ff (``signoff/bv_core.toml``); no layout fault on the generator
+       yet
+   * - D5
+     - a brown-out (0.5 V for 1 ms) takes 8 to 11 ms to recover
+     - medium
+     - not fixed: the start-ups of version 2 wake from PD and from a supply ramp, but a kick
+       strong enough for the brown-out also fires on a 0.7 V supply step (three attempts in the
+       design notes)
+     - bench brownout and row brownout, pending with its best figure
+   * - V1
+     - a supply edge while PD = 1 fires the pre-regulator's kick against PD
+     - high
+     - both coupling capacitors driven from EN, which stays at VSS while PD = 1; C and KICK of
+       both start-ups clamped to VSS by PDV; VREG discharged
+     - bench pd_supply, rows pd_supply and pd_supply_idd at every corner
+   * - V2
+     - PD falling with VDD steady never restarts the reference
+     - high
+     - PD falling is a fast edge on EN, one inverter after the clamps let go
+     - bench wake, rows wake (every corner, 1.1 and 1.8 V) and wake_mc (30 samples at ss);
+       the started-state check at the end of each wake-up
+   * - V3
+     - a short PD pulse leaves VREG charged, so the generator is never kicked
+     - high
+     - VREG discharged while PD = 1 (XMdis, about 1.5 us at ss 0 C); the generator's start-up
+       driven from EN too; a minimum PD time of 100 us for bv_ctrl to enforce
+     - bench wake (PD high for the minimum time and for 10 ms, edges of 1 ns and 1 ms); bench
+       pd_toggle and row pd_toggle (200 us pulses, shorter than any the control block gives)
+   * - V4
+     - a level shifter on VDD cannot be reset from PD alone
+     - high
+     - bv_in: a regular-threshold input inverter on VDD, PDV and EN after it, and a keeper that
+       holds PD low while its driver is unpowered
+     - rows idd_pd_vddd_low, wake_vddd_low (VDDD 1.6 V, VDD 1.8 V), idd_pd_vddd_high,
+       wake_vddd_high (VDDD 1.95 V, VDD 1.1 V) and wake_vddd_off (PD falling with VDDD);
+       a VDD ramp with VDDD at 0 is the startup bench, whose PD sits at 0 V; fault
+       pd_input_lvt
+   * - V5
+     - the curvature mechanism of the plan cannot reach its budget
+     - medium
+     - in the next part of version 2 (curvature correction)
+     - rows tc_v2_tt and tc_v2, not built yet
+   * - V6
+     - version 2's extra load on VREG breaks the VREG window at ff
+     - high
+     - the power-down adds no DC load on VREG: its devices there are off-state leakage only
+       (picoamps, under a thousandth of a unit sink), so I_b is unchanged
+     - rows vreg_margin_mc and dropout_margin_mc, unchanged, on 30 samples at ss and ff
+   * - V7
+     - five bits of value trim neither reach the range nor the trimmed spread
+     - medium
+     - in the trims part of version 2
+     - rows trim_v_step, trim_v_range and the trim search, not built yet
+   * - V8
+     - every MOS knob in this core is PTAT
+     - high
+     - in the trims part of version 2 (a flat TRIM_V and a PTAT TRIM_TC, trimmed at two
+       temperatures)
+     - the trim search, not built yet
+   * - V9
+     - sizing centres the untrimmed slope at one corner only
+     - medium
+     - in the curvature part of version 2
+     - row tc_v2 at ss and ff, not built yet
+   * - V10
+     - a TRIM_V step nearly but not exactly flat does not converge
+     - medium
+     - in the trims part of version 2
+     - row trim_v_flat, not built yet
+   * - V11
+     - trimming the 27-to-70 C chord to zero leaves a convex bend twice its centred size
+     - medium
+     - in the trims part of version 2
+     - row trimmed_tc, not built yet
+   * - V12
+     - one-LSB test codes make the two-temperature solve ill-conditioned
+     - low
+     - in the trims part of version 2
+     - the trim search, not built yet
+   * - V13
+     - TRIM_V's range forgets TRIM_TC's value shift
+     - medium
+     - in the trims part of version 2
+     - rows trim_v_step and trim_v_range, not built yet
    * - smaller
      - Mb2's drain-source voltage is one cell's output, to be kept at 4 VT + 20 mV or more
      - medium

@@ -1,8 +1,9 @@
-* Baivolt top level: the six leaves, with both loops open (baivolt_open) or closed (baivolt).
+* Baivolt top level: the seven leaves, with both loops open (baivolt_open) or closed (baivolt).
 * Open: VREG is the pre-regulator's output (pass device and rail capacitor); VFB is the rail as
 * its loads see it (error stage, generator, generator start-up); VINN is the follower's feedback.
-* VSSU is the generator start-up's ground and substrate, tied to VSS in baivolt; a bench reads the
-* start-up's current there.
+* VSSU and VSSP are the grounds of the generator's and the pre-regulator's start-ups, tied to VSS
+* in baivolt; a bench reads each start-up's current there. PD (1 powers down) comes from the
+* digital rail.
 
 * Well junction estimates: the kit's pw2dn and ps2dn junction capacitance at the reverse bias vr,
 * with its process corner. The kit's diode models themselves stalled the transient (time step
@@ -15,16 +16,19 @@ cj pwell dnwell {1e-12*(area*sw_pw_dnw_cj*pwr(1+vr/0.58758,-0.33982) + perim*3.7
 cj sub dnwell {1e-12*(area*sw_dnw_sub_cj*pwr(1+vr/0.5348,-0.49) + perim*8.1664e-4*sw_func_dnw_sub_cj*pwr(1+vr/0.5348,-0.20024))}
 .ends bv_ps2dn
 
-.subckt baivolt_open VDD VSS VOUT VREG VFB VINN VSSU
+.subckt baivolt_open VDD VSS VOUT VREG VFB VINN VSSU VSSP PD
+* power-down input, on VDD
+xin VDD VSS PD EN PDV bv_in
+
 * pre-regulator and its start-up, on VDD
-xpreg VDD VSS VREG VFB VBN G bv_preg
-xsup VDD VSS G VBN bv_su_preg
+xpreg VDD VSS VREG VFB VBN G EN PDV bv_preg
+xsup VDD VSSP G VBN EN PDV bv_su_preg
 
 * generator, its start-up and the core, on the rail as the pre-regulator senses it (VFB): the
 * generator's current moves with its supply, and I_b with it, so the rail's loads close a second,
 * positive path through Ms and Mp. Opening the rail at VFB opens both paths at once.
 xigen VFB VSS VBN VBP IC1 IC2 bv_igen
-xsui VFB VSSU VBN VBP bv_su_igen
+xsui EN VSSU VBN VBP PDV bv_su_igen
 xcore IC1 IC2 VREF VSS VFB V1 bv_core
 
 * well junctions of the core's isolated p-wells, as drawn (Mt1 two halves, Mt2, one deep n-well);
@@ -35,7 +39,7 @@ xjw2 VREF VFB bv_pw2dn area=178 perim=54 vr=0.55
 xjdn VSS VFB bv_ps2dn area=554 perim=104 vr=0.85
 
 * follower, on VDD
-xbuf VDD VSS VREF VINN VOUT VBN bv_buf
+xbuf VDD VSS VREF VINN VOUT VBN EN PDV bv_buf
 
 * wire load estimates: VBN runs from the generator to the pre-regulator and the follower,
 * VREG feeds the generator and the core, VREF crosses to the follower
@@ -46,6 +50,6 @@ cwg G VSS 5f
 cwvout VOUT VSS 10f
 .ends baivolt_open
 
-.subckt baivolt VDD VSS VOUT
-xo VDD VSS VOUT VREG VREG VOUT VSS baivolt_open
+.subckt baivolt VDD VSS VOUT PD
+xo VDD VSS VOUT VREG VREG VOUT VSS VSS PD baivolt_open
 .ends baivolt

@@ -1,19 +1,5 @@
-* bv_buf: unity-gain follower on VDD for VREF (~0.30 V) into 5 pF.
-* PMOS-input five-transistor OTA, closed as VINN = VOUT in the product.
-* Bias: 2 unit sinks on VBN (2 x I_U = 3 nA) into a PMOS diode on VDD; the
-* tail mirrors it 4:1 (12 nA, 6 nA a side): 15 nA in all at tt 1.2 V.
-* Pair and mirror devices are series stacks of 8 unit gates of L = 5 um
-* (one L = 40 um device each): in the kit's long bins a single unit's
-* gm/gds hardly grows with L (~150 for nfet_01v8_lvt at L = 8 to 20), while
-* a stack of n units gains ~n/2..n (8 x L 5 nfet_01v8_lvt: ~970). Stacks give
-* the OTA 52 dB at tt (46 dB ff 70 C) against 37.6 dB for single L 20 / L 10
-* devices, and cut the systematic offset's drift over 0..70 C from 940 to
-* 165 uV at tt.
-* In each stack only the unit at the drain end (suffix A) is meant
-* saturated; the others are the rest of one long channel.
-* Junctions: ad = as = 0.29*W, pd = ps = 2*(W+0.29); a stack-internal node carries
-* both neighbours' junctions (conservative: shared diffusion when drawn).
-.subckt bv_buf VDD VSS VINP VINN VOUT VBN
+* bv_buf: unity-gain follower on VDD, a PMOS-input five-transistor OTA driving 5 pF.
+.subckt bv_buf VDD VSS VINP VINN VOUT VBN EN PDV
 
 * bias branch, 2 x I_U = 3 nA
 XMB1 PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink, copy of the I_U diode: I_U
@@ -67,6 +53,9 @@ XM4F N4E G N4F VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58
 XM4G N4F G N4G VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, stack unit
 XM4H N4G G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror output, source unit
 
+* power-down: tail off, VOUT held at VSS
+XMpo PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PB to VDD while EN is low
+XMvo VOUT PDV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 5 pF to VSS in well under 1 us; off it leaks picoamps from VOUT
 * wire loads
 CWPB PB VSS 5f $ wire load estimate: bias gate line to 4 tail units
 CWT T VSS 10f $ wire load estimate: tail to the two pair stacks and their wells

@@ -1,6 +1,6 @@
 * bv_preg: pre-regulator, a PMOS pass device closed through a common-source error stage.
 
-.subckt bv_preg VDD VSS VREG VFB VBN G
+.subckt bv_preg VDD VSS VREG VFB VBN G EN PDV
 * pass device, k = 6 units of Md (separate instances, one row with Md)
 XMp1 VREG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of Md; L = 8: lowest gds at the 0.15 V dropout knee (L = 20 at k = 3 and L = 4 both worse at ss 1.1 V)
 XMp2 VREG G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of Md
@@ -29,8 +29,14 @@ XMe6 E5 VFB E6 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1
 XMe7 E6 VFB E7 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMe8 E7 VFB N1 N1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ source unit; all eight share the isolated p-well on N1
 XMdd N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=20 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ lvt near its threshold: smallest TC for the second Vgs; W sets VREG: 0.92 V ss 0 C, 0.86 tt, 0.78 ff 70 C
-* rail decoupling
-XCreg VREG VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF: dominant pole, UGF 7 kHz; floor 5 pF
+* power-down: pass device off, rail discharged
+XMoff G EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ G to VDD while EN is low; regular Vth: femtoamps into G once running
+XMdis VREG PDV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 10 uA: 6 pF down in about a microsecond; off it leaks picoamps, far under a unit of I_b
+* rail decoupling, four MIM units (6 pF)
+XCreg1 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ dominant pole, UGF 7 kHz; floor 5 pF
+XCreg2 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ units of at most 30 um a side
+XCreg3 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCreg4 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 * wire loads
 CwG G VSS 8f $ wire load estimate
 CwX X VSS 3f $ wire load estimate

@@ -1,8 +1,8 @@
 * bv_su_preg: start-up of the pre-regulator loop, a kick on G that only a loop at rest can fire.
 
-.subckt bv_su_preg VDD VSS G VBN
-* supply coupling onto C
-XCc C VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: C ~0.9 VDD on a 100 us ramp, ~0.55 V on a 10 ms ramp
+.subckt bv_su_preg VDD VSS G VBN EN PDV
+* coupling from EN onto C: EN follows a supply ramp and rises when PD falls
+XCc C EN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: C ~0.9 of EN's edge; ~0.55 V on a 10 ms supply ramp
 * gate of the kick: open while VBN is at VSS, shut by a started VBN
 XMg KICK VBN C VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt: passes C from 0.5 V up with VBN at VSS; W/L 1/48 keeps it under the releases' current with C 0.3 V above VBN; body on VDD deepens its threshold once started
 * kick, pulls G low
@@ -12,6 +12,9 @@ XMr1 KICK VBN R1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps
 XMr2 R1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to clear KICK within ~1 ms after a 100 us ramp
 XMrc1 C VBN RC VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMr1, for C: clears a supply edge's charge off C in ~0.2 ms
 XMrc2 RC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMr2
+* clamps, C and KICK held at VSS while powered down
+XMcc C PDV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ zero VDS once started: no current
+XMkc KICK PDV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMcc
 * wire loads
 CwC C VSS 2f $ wire load estimate
 CwK KICK VSS 2f $ wire load estimate

@@ -619,7 +619,7 @@ def test_noise_of_a_circuit_that_is_off_gives_no_figure(tmp_path, capsys):
 # Supply current by block
 
 IDD_CASE = os.path.join(CASES, "idd_blocks", "idd_blocks.dat")
-IDD_KNOWN = {"preg": 8.7, "su_preg": 0.0026, "igen": 4.2, "su_igen": 0.00026, "core": 2.8, "buf": 13.3}
+IDD_KNOWN = {"in": 0.003, "preg": 8.7, "su_preg": 0.0026, "igen": 4.2, "su_igen": 0.00026, "core": 2.8, "buf": 13.3}
 
 
 def run_idd(tmp_path, text):
@@ -656,3 +656,211 @@ def test_idd_blocks_that_miss_the_total_fail(tmp_path, capsys, scale):
 def test_idd_blocks_refuse_garbled_input(tmp_path, capsys, change, message):
     assert run_idd(tmp_path, change(open(IDD_CASE).read())) == 1
     assert message in capsys.readouterr().err
+
+
+# Power-down benches
+
+PD_COLUMNS = (" time v(vout) v(vdd_pin) v(pd) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick)"
+              " v(xdut.xo.xsup.kick) ibias idd")
+
+
+def pd_table(times, pd, vout, idd=lambda time: 30e-12, supply=lambda time: 1.8,
+             started=lambda time: True):
+    """A pd-style table on the ff 70 C running values: nodes at their started levels where
+    started(time), else at their power-down levels; vout, pd, idd and supply are functions."""
+    rows = [PD_COLUMNS]
+    for time in times:
+        if started(time):
+            vreg, vbn, ibias = 0.85, 0.42, 1.9e-9
+        else:
+            vreg, vbn, ibias = 1e-4, 1e-4, 1e-15
+        rows.append(f" {time:.9e} {vout(time):.9e} {supply(time):.6f} {pd(time):.6f} {vreg:.6f}"
+                    f" {vbn:.6f} 0.001 0.001 {ibias:.4e} {idd(time):.6e}")
+    return "\n".join(rows) + "\n"
+
+
+def pulse(rise, fall, edge=1e-9, high=1.95):
+    """PD up at rise (in 1 ns), starting down at fall over edge."""
+    def level(time):
+        if time < rise:
+            return 0.0
+        if time < fall:
+            return high
+        return max(0.0, high * (1.0 - (time - fall) / edge))
+    return level
+
+
+def wake_vout(fall, tau, low=(0.0,)):
+    """VOUT at 0.308 V, held at VSS from the pulse's rise, back with tau after fall."""
+    def value(time):
+        if time < fall:
+            return 0.308 if time < low[0] else 0.0
+        return 0.308 * (1.0 - math.exp(-(time - fall) / tau))
+    return value
+
+
+def pd_grid(stop, step=5e-6, extra=()):
+    points = {round(index * step, 12) for index in range(int(stop / step) + 1)}
+    points.update(round(time, 12) for time in extra)
+    return sorted(points)
+
+
+def test_pd_pulses_known_edges_and_a_slow_fall():
+    times = pd_grid(30e-3, extra=[8e-3 + 1e-9, 12e-3 + 1e-9, 20e-3, 21e-3])
+    one = pulse(8e-3, 12e-3)
+    two = pulse(16e-3, 20e-3, edge=1e-3)
+    pulses = measure.pd_pulses(times, [max(one(t), two(t)) for t in times])
+    assert len(pulses) == 2
+    assert pulses[0][0] == pytest.approx(8e-3, abs=1e-8)
+    assert pulses[0][1] == pytest.approx(12e-3, abs=1e-8)
+    # a 1 ms fall starts at the plateau's end, not at its half-way point
+    assert pulses[1][1] == pytest.approx(20e-3, abs=2e-5)
+    assert pulses[1][2] == pytest.approx(20.5e-3, abs=1e-5)
+
+
+@pytest.mark.parametrize("pd, message", [
+    (lambda time: 0.0, "never rises"),
+    (lambda time: 1.8 if time > 5e-3 else 0.0, "still high"),
+])
+def test_pd_pulses_refuse_a_missing_or_open_pulse(pd, message):
+    times = pd_grid(10e-3)
+    with pytest.raises(BenchError, match=message):
+        measure.pd_pulses(times, [pd(time) for time in times])
+
+
+def test_pd_bench_known_figures(tmp_path, capsys):
+    """PD up at 8 ms, down at 12 ms; VREG under 1 % by 5 us; 30 pA while down; VOUT at 20 uV
+    after 1 ms; back with tau 0.5 ms, which leaves the 1 % band at tau ln 100."""
+    rise, fall, tau = 8e-3, 12e-3, 0.5e-3
+    times = pd_grid(28e-3, extra=[rise + 1e-9, fall + 1e-9])
+    def vout(time):
+        if rise <= time < fall:
+            return 2e-5 if time >= rise + 1e-3 else 0.1
+        return wake_vout(fall, tau)(time) if time >= fall else 0.308
+    def vreg_started(time):
+        return not (rise + 5e-6 <= time < fall + 1e-4)
+    text = pd_table(times, pulse(rise, fall), vout,
+                    idd=lambda time: 30e-12 if rise < time < fall else 30e-9,
+                    started=vreg_started)
+    assert run_bench(tmp_path, "pd", text) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["idd_pd_pa"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["pd_vout_mv"] == pytest.approx(0.02, rel=1e-6)
+    assert figures["vreg_discharge_us"] == pytest.approx(5.0, abs=0.01)
+    assert figures["wake_us"] == pytest.approx(tau * math.log(100.0) * 1e6, rel=2e-2)
+
+
+def test_pd_bench_that_never_wakes_gives_no_figure(tmp_path, capsys):
+    rise, fall = 8e-3, 12e-3
+    times = pd_grid(28e-3, extra=[rise + 1e-9, fall + 1e-9])
+    text = pd_table(times, pulse(rise, fall), lambda time: 0.308 if time < rise else 0.0,
+                    started=lambda time: time < rise)
+    assert run_bench(tmp_path, "pd", text) == 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "not a started circuit" in captured.err
+
+
+@pytest.mark.parametrize("taus, slowest", [
+    ((0.4e-3, 0.6e-3, 0.3e-3, 0.3e-3), 0.6e-3),
+    ((0.3e-3, 0.3e-3, 0.3e-3, 0.6e-3), 0.6e-3),
+])
+def test_wake_bench_known_wake_times_and_the_slowest(tmp_path, capsys, taus, slowest):
+    pulses = [(8e-3, 8.1e-3, 1e-9), (25e-3, 25.1e-3, 1e-3), (43e-3, 53e-3, 1e-9), (70e-3, 80e-3, 1e-3)]
+    times = pd_grid(97e-3, step=10e-6, extra=[p[0] + 1e-9 for p in pulses] + [p[1] + 1e-9 for p in pulses])
+    levels = [pulse(*p) for p in pulses]
+    def vout(time):
+        value = 0.308
+        for (rise, fall, _), tau in zip(pulses, taus):
+            if time >= rise:
+                value = 0.0 if time < fall else 0.308 * (1.0 - math.exp(-(time - fall) / tau))
+        return value
+    text = pd_table(times, lambda time: max(level(time) for level in levels), vout)
+    assert run_bench(tmp_path, "wake", text) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["wake_us"] == pytest.approx(slowest * math.log(100.0) * 1e6, rel=2e-2)
+    assert figures["wake_min_1ns_us"] == pytest.approx(taus[0] * math.log(100.0) * 1e6, rel=2e-2)
+    assert figures["pd_10ms_1ns_high_us"] == pytest.approx(10000.0, rel=1e-6)
+
+
+def test_brownout_known_recovery(tmp_path, capsys):
+    """The supply down to 0.5 V from 8.01 to 9.01 ms, back by 9.02 ms; VOUT back with tau 0.8 ms
+    from 9.01 ms, the last point of the dip's floor."""
+    tau = 0.8e-3
+    def supply(time):
+        points = [(0.0, 1.8), (8e-3, 1.8), (8.01e-3, 0.5), (9.01e-3, 0.5), (9.02e-3, 1.8), (40e-3, 1.8)]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return 1.8
+    def vout(time):
+        if time < 8e-3:
+            return 0.308
+        if time < 9.01e-3:
+            return 0.2
+        return 0.308 - 0.108 * math.exp(-(time - 9.01e-3) / tau)
+    times = pd_grid(40e-3, step=5e-6)
+    rows = [" time v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) ibias"]
+    for time in times:
+        rows.append(f" {time:.9e} {vout(time):.9e} {supply(time):.6f} 0.85 0.42 0.001 0.001 1.9e-9")
+    assert run_bench(tmp_path, "brownout", "\n".join(rows) + "\n") == 0
+    figures = figures_of(capsys.readouterr().out)
+    band = 0.01 * 0.308
+    assert figures["brownout_us"] == pytest.approx(tau * math.log(0.108 / band) * 1e6, rel=2e-2)
+    assert figures["brownout_floor_v"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["brownout_low_us"] == pytest.approx(1000.0, abs=10.0)
+
+
+@pytest.mark.parametrize("currents", [(40e-12, 900e-12, 60e-12), (900e-12, 40e-12, 60e-12)])
+def test_pd_supply_takes_the_largest_current_after_each_edge(tmp_path, capsys, currents):
+    """PD high throughout; ramp from 0.1 to 0.2 ms, edges at 5 and 8 ms: the current 1 ms after
+    each of the three moves, in both orders of the two largest."""
+    def supply(time):
+        points = [(0.0, 0.0), (1e-4, 0.0), (2e-4, 1.1), (5e-3, 1.1), (5.001e-3, 1.8), (8e-3, 1.8),
+                  (8.001e-3, 1.1), (11e-3, 1.1)]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return 1.1
+    def idd(time):
+        if time < 5e-3:
+            return currents[0]
+        return currents[1] if time < 8e-3 else currents[2]
+    rows = [" time v(vout) v(vdd_pin) v(pd) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.g)"
+            " v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) idd"]
+    for time in pd_grid(11e-3, step=1e-6):
+        vout = 3e-4 if 5e-3 < time < 5.1e-3 else 1e-4
+        rows.append(f" {time:.9e} {vout:.6e} {supply(time):.6f} 1.95 1e-4 1e-4 1.1 0 0 {idd(time):.6e}")
+    assert run_bench(tmp_path, "pd_supply", "\n".join(rows) + "\n") == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["pd_supply_idd_pa"] == pytest.approx(900.0, rel=1e-6)
+    assert figures["pd_supply_vout_mv"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_pd_supply_refuses_a_missing_edge(tmp_path, capsys):
+    rows = [" time v(vout) v(vdd_pin) v(pd) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.g)"
+            " v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) idd"]
+    for time in pd_grid(11e-3, step=1e-5):
+        supply = min(1.1, max(0.0, (time - 1e-4) / 1e-4 * 1.1))
+        rows.append(f" {time:.9e} 1e-4 {supply:.6f} 1.95 1e-4 1e-4 1.1 0 0 4e-11")
+    assert run_bench(tmp_path, "pd_supply", "\n".join(rows) + "\n") == 1
+    assert "fast supply edges" in capsys.readouterr().err
+
+
+def test_line_step_ignores_the_start_up_ramp(tmp_path, capsys):
+    """A steep start-up ramp from 0 V (1.1 V in 30 us) is a fast edge, but not one of the bench's
+    four: the bench still finds its own and gives its figures."""
+    text = step_table((5e-5,) * 4)
+    lines = text.splitlines()
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        time = float(fields[0])
+        if time < 3e-5:
+            fields[2] = f"{1.1 * time / 3e-5:.6f}"
+        rows.append(" " + " ".join(fields))
+    times = [float(row.split()[0]) for row in rows[1:]]
+    supply = [float(row.split()[2]) for row in rows[1:]]
+    assert len(measure.supply_edges(times, supply)) == 5
+    assert run_step(tmp_path, "\n".join(rows) + "\n") == 0
+    assert figures_of(capsys.readouterr().out)["recovery_us"] > 0.0

@@ -12,7 +12,7 @@
 * A: generator, start-up and core on the bench rail
 vrail rail 0 0.85
 xigen rail 0 vbn vbp ic1g ic2g bv_igen
-xsui rail 0 vbn vbp bv_su_igen
+xsui en 0 vbn vbp pdv bv_su_igen
 * ammeters between the generator's outputs and the core's inputs
 vam1 ic1g ic1 0
 vam2 ic2g ic2 0
@@ -21,12 +21,17 @@ fmv1 0 ic1 vam1 0
 fmv2 0 ic2 vam2 0
 xcore ic1 ic2 vref 0 rail v1 bv_core
 
-* B: pre-regulator and its start-up, on VDD through the source impedance
+* B: pre-regulator and its start-up, on VDD through the source impedance, with the power-down
+* input that gives every block its EN and PDV
 vsup vsrc 0 {vdd}
 rsup vsrc vsl 10
 lsup vsl vdd_pin 5n
-xpreg vdd_pin 0 vreg vreg vbnb g bv_preg
-xsup vdd_pin 0 g vbnb bv_su_preg
+* PD from the digital rail's driver, through its output resistance, held low
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+xin vdd_pin 0 pd en pdv bv_in
+xpreg vdd_pin 0 vreg vreg vbnb g en pdv bv_preg
+xsup vdd_pin 0 g vbnb en pdv bv_su_preg
 * A's bias, copied onto the gates of B's sinks (gates only: no DC current)
 ebnb vbnb 0 vbn 0 1
 * A's rail current, drawn from VREG
@@ -35,7 +40,7 @@ fload vreg 0 vrail -1
 * C: follower on VDD, 5 pF load
 evin vinp 0 vref 0 1
 ebnc vbnc 0 vbn 0 1
-xbuf vdd_pin 0 vinp vout vout vbnc bv_buf
+xbuf vdd_pin 0 vinp vout vout vbnc en pdv bv_buf
 cload vout 0 5p
 
 * thermal voltage at the run's temperature, for the core's state check

@@ -12,16 +12,20 @@ vsup vsrc 0 {vdd}
 rsup vsrc vsl 10
 lsup vsl vdd_pin 5n
 
-xpreg vdd_pin 0 vreg vreg vbn g bv_preg
-xsup vdd_pin 0 g vbn bv_su_preg
+* PD from the digital rail's driver, through its output resistance, held low
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+xin vdd_pin 0 pd en pdv bv_in
+xpreg vdd_pin 0 vreg vreg vbn g en pdv bv_preg
+xsup vdd_pin 0 g vbn en pdv bv_su_preg
 xigen vreg 0 vbn vbp ic1g ic2g bv_igen
-xsui vreg 0 vbn vbp bv_su_igen
+xsui en 0 vbn vbp pdv bv_su_igen
 vam1 ic1g ic1 0
 vam2 ic2g ic2 0
 fmv1 0 ic1 vam1 0
 fmv2 0 ic2 vam2 0
 xcore ic1 ic2 vref 0 vreg v1 bv_core
-xbuf vdd_pin 0 vref vout vout vbn bv_buf
+xbuf vdd_pin 0 vref vout vout vbn en pdv bv_buf
 cload vout 0 5p
 
 .include $ROOT/benches/options.inc

@@ -1,0 +1,26 @@
+* Baivolt brown-out: started, then VDD down to 0.5 V for 1 ms and back, each edge in 10 us
+.include $ROOT/spice/baivolt.spice
+
+vsup vsrc 0 pwl(0 0 100u {vdd} 8m {vdd} 8.01m 0.5 9.01m 0.5 9.02m {vdd} 40m {vdd})
+rsup vsrc vsl 10
+lsup vsl vdd_pin 5n
+
+* PD from the digital rail's driver, through its output resistance, held low
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+
+xdut vdd_pin 0 vout pd baivolt
+cload vout 0 5p
+
+.include $ROOT/benches/options.inc
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) @m.xdut.xo.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xo.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]
+tran 2u 40m 0 10u
+* the generator's current as the follower's two bias sinks copy it, for the started-state check
+let ibias = (@m.xdut.xo.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xo.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]) / 2
+wrdata brownout.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) ibias
+.endc
+.end
