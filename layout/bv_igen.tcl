@@ -8,6 +8,8 @@ cd build/layout
 set P [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 4 l 20 nf 4 guard 1 viagl 100 viagr 100 botc 0]
 set N [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 20 nf 4 guard 1 viagl 100 viagr 100 botc 0]
 set R [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 0.42 l 20 nf 4 guard 1 viagl 100 viagr 100 botc 0]
+# boost MIM unit: plate 27 um, under the generator's 30 um limit
+set Cb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27 l 27]
 file delete -force bv_igen.mag   ;# start from an empty cell, never from an earlier run's
 load bv_igen
 
@@ -21,6 +23,7 @@ array set ghi {P 2.255 N 0.735 R 0.445}
 proc R {l x1 y1 x2 y2} { box values ${x1}um ${y1}um ${x2}um ${y2}um; paint $l }
 proc V1 {x y} { box values [expr $x-0.13]um [expr $y-0.13]um [expr $x+0.13]um [expr $y+0.13]um; sky130::via1_draw }
 proc V2 {x y} { box values [expr $x-0.14]um [expr $y-0.14]um [expr $x+0.14]um [expr $y+0.14]um; sky130::via2_draw }
+proc V3 {x y} { box values [expr $x-0.16]um [expr $y-0.16]um [expr $x+0.16]um [expr $y+0.16]um; sky130::via3_draw }
 proc cx {k} { expr -40.58 + 20.29*$k }
 proc m2v {x y1 y2} { R m2 [expr $x-0.15] $y1 [expr $x+0.15] $y2 }
 # place a row of kind t with its origin at y; m1 joins its top gate contacts; returns the diffusion centre
@@ -102,6 +105,18 @@ foreach net {A C D E B} {
     m2v $xl($net) $lol $ys; V2 $xl($net) $ys; m2v $xr($net) $lor $ys; V2 $xr($net) $ys
     R m3 [expr $xl($net)-0.2] [expr $ys-0.17] [expr $xr($net)+0.2] [expr $ys+0.17]
 }
+
+# ---- boost MIMs XCb1 (upper), XCb2: a column over the array's right half, clear of its m3/m4 and
+# 1.2 um under the straps; turned 180: bottom-plate m4 strip left (VREG), top plate toward VR's track
+set xCb 21.0; set yCb1 69.0; set yCb2 40.0
+foreach inst {XCb1 XCb2} y [list $yCb1 $yCb2] {
+    box values 0 0 0 0; getcell $Cb 180 child 0 0 parent ${xCb}um ${y}um; identify $inst
+    V2 $xC $y; R m3 [expr $xC-0.3] [expr $y-0.3] [expr $xC+0.3] [expr $y+0.3]; V3 $xC $y   ;# VR: C track up to m4
+    R m4 [expr $xCb+13.5] [expr $y-0.3] [expr $xC+0.3] [expr $y+0.3]                      ;# m4 onto the top plate
+}
+R m4 [expr $xCb-14.41] [expr $yCb2-13.64] [expr $xCb-13.93] [expr $yCb1+13.64]   ;# VREG: m4 joins the bottom-plate strips
+set yv [expr ($yp(1)+$yp(2))/2]
+V2 0 $yv; R m3 -0.3 [expr $yv-0.3] [expr $xCb-14.0] [expr $yv+0.3]              ;# VREG track (x 0) on m3 to the upper bottom plate
 
 # ports, in the schematic's order
 proc pin {name l x y n} { box values [expr $x-0.1]um [expr $y-0.1]um [expr $x+0.1]um [expr $y+0.1]um; label $name c $l; port $name make $n }
