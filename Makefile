@@ -78,10 +78,14 @@ test: tools layout
 	signoff run $(CONFIG)
 
 # The datasheet (datasheet/, not run in CI): its runs at tt, ss and ff, the noise and the
-# current by block at tt, 100 mismatch samples of op at tt, the model against the transistors
-# at tt, ss and ff, then the curves in doc/ and the
-# table in doc/datasheet.md. matplotlib is installed here, for this target only. JOBS=N limits
-# the cores signoff uses.
+# current by block at tt, mismatch samples of op (100 at tt, 30 each at ss and ff), power-down
+# and wake-up at tt, ss and ff, the model against the transistors at tt, ss and ff, then the
+# curves in doc/ and the tables in doc/datasheet.md. matplotlib is installed here, for this
+# target only. JOBS=N limits the cores signoff uses. signoff sim judges each row at the corners
+# and samples of its command line, in place of the row's own: the mismatch run at ss and ff and
+# the power-down run judge rows kept to tt (igen_spread on 100 samples, idd_pd_tt) at ss and ff,
+# so a miss there (status 1) does not stop the target. scripts/datasheet.py lists every row
+# missed in its runs, and stops on a miss at a row's own corner or on a run that failed.
 DATASHEET := signoff sim datasheet/baivolt_datasheet.toml $(if $(JOBS),-j $(JOBS))
 
 datasheet: tools layout
@@ -91,6 +95,8 @@ datasheet: tools layout
 	$(DATASHEET) psrr --corner tt,ss,ff --at vdd=1.1 --samples 0 --out build/datasheet/psrr | tee build/datasheet/psrr.log
 	$(DATASHEET) noise idd_blocks --corner tt --samples 0 --out build/datasheet/tt | tee build/datasheet/tt.log
 	$(DATASHEET) op --corner tt --samples 100 --seed 1 --out build/datasheet/mismatch | tee build/datasheet/mismatch.log
+	$(DATASHEET) op --corner ss,ff --samples 30 --seed 1 --out build/datasheet/mismatch_ss_ff | tee build/datasheet/mismatch_ss_ff.log || test $$? -eq 1
+	$(DATASHEET) pd wake --corner tt,ss,ff --samples 0 --out build/datasheet/power_down | tee build/datasheet/power_down.log || test $$? -eq 1
 	$(DATASHEET) model_check --corner tt,ss,ff --samples 0 --out build/datasheet/model | tee build/datasheet/model.log
 	$(PYTHON) scripts/datasheet.py --out build/datasheet
 

@@ -584,13 +584,20 @@ def read_show_all(path):
                     continue  # capacitors and sources: no vds
                 for name in fields[1:]:
                     parts = name.split(".")
-                    if len(parts) < 4 or parts[0] != "m" or not (parts[-1] == "" or parts[-1].startswith("m")):
+                    if len(parts) >= 4 and parts[0] == "m" and (parts[-1] == "" or parts[-1].startswith("m")):
+                        names.append(".".join(parts[1:-1]))
+                    elif any(name.startswith(f"m.xdut.xo.{instance}.") for instance in DRAWN_INSTANCES.values()):
                         raise BenchError(f"{path}: device name '{name}' not understood (cut short?)")
-                    names.append(".".join(parts[1:-1]))
+                    else:
+                        # a schematic block's device, cut at the column's width: those are read by
+                        # name from their own listing above, so this one is left out
+                        names.append(None)
             elif fields[0] in ("vds", "vdsat") and names:
                 if len(fields) != len(names) + 1:
                     raise BenchError(f"{path}: {len(fields) - 1} values of {fields[0]} for {len(names)} devices")
                 for name, field in zip(names, fields[1:]):
+                    if name is None:
+                        continue
                     try:
                         devices.setdefault(name, {})[fields[0]] = float(field)
                     except ValueError:

@@ -7,3 +7,5 @@
 .nodeset v(xdut.xo.g)={vdd-0.324} v(xdut.xo.xpreg.x)={vdd-0.312} v(xdut.xo.xpreg.n1)=0.369
 .nodeset v(xdut.xo.xpreg.ns)=0.153 v(xdut.xo.xbuf.pb)={vdd-0.417} v(xdut.xo.xbuf.t)=0.685
 .nodeset v(xdut.xo.xbuf.g)=0.308
+.nodeset v(xdut.xo.xin.nb)={vdd} v(xdut.xo.pdv)=0 v(xdut.xo.en)={vdd} v(xdut.xo.xsup.c)=0
+.nodeset v(xdut.xo.xsui.c)=0

@@ -7,3 +7,4 @@
 .nodeset v(xdut.g)={vdd-0.324} v(xdut.xpreg.x)={vdd-0.312} v(xdut.xpreg.n1)=0.369
 .nodeset v(xdut.xpreg.ns)=0.153 v(xdut.xbuf.pb)={vdd-0.417} v(xdut.xbuf.t)=0.685
 .nodeset v(xdut.xbuf.g)=0.308
+.nodeset v(xdut.xin.nb)={vdd} v(xdut.pdv)=0 v(xdut.en)={vdd} v(xdut.xsup.c)=0 v(xdut.xsui.c)=0

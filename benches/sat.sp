@@ -1,9 +1,10 @@
-* Baivolt saturation listing: VDS - vdsat of every device meant saturated, from the started
-* operating point at the corner's supply and temperature
+* Baivolt saturation listing: VDS - vdsat of every device meant saturated, at the end of a
+* started transient at the corner's supply and temperature
 .include $ROOT/spice/baivolt.spice
-.include $ROOT/benches/nodeset.inc
 
-vsup vsrc 0 {vdd}
+* supply ramped from 0 V in 100 us, as in bench op: a transient reaches the started state that an
+* operating point from nodesets missed on some mismatch samples
+vsup vsrc 0 pwl(0 0 100u {vdd})
 rsup vsrc vsl 10
 lsup vsl vdd_pin 5n
 
@@ -18,7 +19,10 @@ cload vout 0 5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
+save v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) v(xdut.xo.vref) v(xdut.xo.v1) v(xdut.xo.ic1) v(xdut.xo.ic2) v(xdut.xo.xbuf.t) v(xdut.xo.xbuf.g)
+save @m.xdut.xo.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xo.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]
+tran 20u 15m 0 20u
+* the device listings below are of the last time point
 * the generator's current as the follower's two bias sinks copy it, for the started-state check
 let ibias = (@m.xdut.xo.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xo.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]) / 2
 wrdata sat_op.dat v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) v(xdut.xo.vref) v(xdut.xo.v1) v(xdut.xo.ic1) v(xdut.xo.ic2) v(xdut.xo.xbuf.t) v(xdut.xo.xbuf.g) ibias

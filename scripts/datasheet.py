@@ -3,13 +3,14 @@
 
     python3 scripts/datasheet.py --out build/datasheet [--doc doc]
 
---out holds the four run folders that make datasheet writes with signoff sim (RUNS below), each
+--out holds the run folders that make datasheet writes with signoff sim (RUNS below), each
 with spec/BENCH/CORNER/ (the deck, its tables, cells.spice and the post step's post.log) and
-spec/values.csv. The script draws the curves as small PNGs into --doc and writes the generated part
-of datasheet.md there, between its two marker lines. Each figure's view (which blocks ran extracted)
-is read from the netlist that each run simulated, and each corner's conditions from its deck. A
-missing folder, table or figure stops the script with a message and a non-zero status: nothing is
-drawn or written blank or as zero.
+spec/values.csv and spec/table.md; a bench swept at a point has the folder CORNER_NAME_VALUE
+(tt_vdd_1.1), and a mismatch sample CORNER_sample_N. The script draws the curves as small PNGs into
+--doc and writes the generated part of datasheet.md there, between its two marker lines. Each
+figure's view (which blocks ran extracted) is read from the netlist that each run simulated, and
+each corner's conditions from its deck. A missing folder, table or figure stops the script with a
+message and a non-zero status: nothing is drawn or written blank or as zero.
 """
 
 import argparse
@@ -33,7 +34,10 @@ CONFIG = "datasheet/baivolt_datasheet.toml"
 CORNERS = ("tt", "ss", "ff")
 PSRR_VDD = "1.1"
 STARTUP_VDD = ("1.1", "1.8")   # startup runs at both ends of the supply (its row's sweep)
-SAMPLES = 100
+SAMPLES = 100          # mismatch samples at tt, as the sign-off's rows spread and igen_spread
+CORNER_SAMPLES = 30    # at ss and ff, as its rows vreg_margin_mc and dropout_margin_mc
+WAKE_VDD = ("1.1", "1.8")      # the wake bench runs at both ends of the supply (its row's sweep)
+PD_MIN_US = 100.0      # the minimum PD time: the wake bench's shortest pulse (pd_min)
 
 # The runs of make datasheet: folder under --out, and the arguments of signoff sim after the
 # configuration (the Makefile's target runs exactly these).
@@ -42,15 +46,21 @@ RUNS = {
     "psrr": f"psrr --corner tt,ss,ff --at vdd={PSRR_VDD} --samples 0",
     "tt": "noise idd_blocks --corner tt --samples 0",
     "mismatch": f"op --corner tt --samples {SAMPLES} --seed 1",
+    "mismatch_ss_ff": f"op --corner ss,ff --samples {CORNER_SAMPLES} --seed 1",
+    "power_down": "pd wake --corner tt,ss,ff --samples 0",
     "model": "model_check --corner tt,ss,ff --samples 0",
 }
+# the mismatch run of each corner and the samples it must hold
+MISMATCH = {"tt": ("mismatch", SAMPLES), "ss": ("mismatch_ss_ff", CORNER_SAMPLES),
+            "ff": ("mismatch_ss_ff", CORNER_SAMPLES)}
 
-CELLS = ("bv_preg", "bv_su_preg", "bv_igen", "bv_su_igen", "bv_core", "bv_buf")
+CELLS = ("bv_in", "bv_preg", "bv_su_preg", "bv_igen", "bv_su_igen", "bv_core", "bv_buf")
 BLOCK_NAMES = {
+    "in": ("bv_in", "power-down input: PD's inverter, EN and PDV, and PD's keeper, on VDD"),
     "preg": ("bv_preg", "pre-regulator's error stage and bias sink, on VDD"),
     "su_preg": ("bv_su_preg", "pre-regulator start-up, on VDD"),
     "igen": ("bv_igen", "current generator, on VREG"),
-    "su_igen": ("bv_su_igen", "generator start-up, on VREG"),
+    "su_igen": ("bv_su_igen", "generator start-up, on EN (VDD while PD = 0)"),
     "core": ("bv_core", "threshold-difference core, fed by the generator's IC1 and IC2"),
     "buf": ("bv_buf", "follower with its bias, on VDD"),
 }
@@ -80,14 +90,21 @@ def folder(out, run, bench, corner):
     return path
 
 
-def bench_folder(out, bench, corner, vdd=None):
-    """The run folder of a bench at a corner (and a swept VDD), in the run that holds it."""
-    name = corner if vdd is None else f"{corner}_vdd_{vdd}"
+def bench_folder(out, bench, corner, at=()):
+    """The run folder of a bench at a corner (and at swept points, (name, value) pairs in the
+    order signoff names them), in the run that holds it."""
+    name = corner + "".join(f"_{key}_{value}" for key, value in at)
     return folder(out, run_of(bench), bench, name)
 
 
 def run_of(bench):
-    return "psrr" if bench == "psrr" else "tt" if bench in ("noise", "idd_blocks") else "corners"
+    if bench == "psrr":
+        return "psrr"
+    if bench in ("noise", "idd_blocks"):
+        return "tt"
+    if bench in ("pd", "wake"):
+        return "power_down"
+    return "corners"
 
 
 def figure(path, name):
@@ -122,10 +139,25 @@ def column(data, name, path):
 
 
 RUN_LINE = re.compile(r"^\* run at (\w+), ([-\d.]+) V, ([-\d.]+) C(?:, res (\w+), cap (\w+))?\s*$")
+HEADER_PARAM = re.compile(r"^\.param\s+(\w+)=(\S+)\s*$")
+
+
+def deck_params(deck):
+    """The parameters that signoff set in the run's header, before the cells are included."""
+    params = {}
+    with open(deck) as handle:
+        for line in handle:
+            if line.lower().startswith(".include") and line.split()[-1] == "cells.spice":
+                break
+            match = HEADER_PARAM.match(line)
+            if match:
+                params.setdefault(match.group(1), match.group(2))
+    return params
 
 
 def conditions(path, corner):
-    """(process corner, VDD, temperature, passives) from the first line of the run's deck."""
+    """(process corner, VDD, temperature, passives) from the first line of the run's deck, and
+    the digital rail VDDD from its header (None where the header sets none)."""
     deck = os.path.join(path, "run.sp")
     if not os.path.exists(deck):
         raise DatasheetError(f"{deck}: missing")
@@ -135,7 +167,9 @@ def conditions(path, corner):
     if not match or match.group(1) != corner:
         raise DatasheetError(f"{deck}: first line '{first.strip()}' does not name corner {corner}")
     passives = "nominal" if match.group(4) is None else f"res {match.group(4)}, cap {match.group(5)}"
-    return {"vdd": float(match.group(2)), "temp": float(match.group(3)), "passives": passives}
+    vddd = deck_params(deck).get("vddd")
+    return {"vdd": float(match.group(2)), "temp": float(match.group(3)), "passives": passives,
+            "vddd": None if vddd is None else float(vddd)}
 
 
 EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic\s*$")
@@ -180,18 +214,27 @@ class Runs:
         self.views = {}
         self.corners = {}
 
-    def path(self, bench, corner, vdd=None):
-        """The folder of a bench at a corner; vdd names a swept supply (psrr, startup)."""
-        if bench == "psrr":
+    def path(self, bench, corner, vdd=None, at=()):
+        """The folder of a bench at a corner; vdd names a swept supply (psrr, startup, wake) and
+        at any further swept points, (name, value) pairs after vdd (pd: vddd, pd_fall)."""
+        if bench == "psrr" and vdd is None and "vdd" not in dict(at):
             vdd = PSRR_VDD
-        path = bench_folder(self.out, bench, corner, vdd)
+        points = ((("vdd", vdd),) if vdd is not None else ()) + tuple(at)
+        path = bench_folder(self.out, bench, corner, points)
         self.views[path] = view(path)
         found = conditions(path, corner)
-        if vdd is not None:
-            if abs(found["vdd"] - float(vdd)) > 1e-9:
-                raise DatasheetError(f"{path}: ran at {found['vdd']:g} V, not {vdd} V")
-            found = dict(found, vdd=None)
-            known = dict(self.corners.get(corner, found), vdd=None)
+        swept = dict(points)
+        params = deck_params(os.path.join(path, "run.sp"))
+        for key, value in swept.items():
+            if key in ("vdd", "vddd"):
+                if found[key] is None or abs(found[key] - float(value)) > 1e-9:
+                    raise DatasheetError(f"{path}: ran at {key} {found[key]}, not {value}")
+            elif params.get(key) != value:
+                raise DatasheetError(f"{path}: ran at {key} {params.get(key)}, not {value}")
+        if swept:
+            cleared = {key: None for key in ("vdd", "vddd") if key in swept}
+            found = dict(found, **cleared)
+            known = dict(self.corners.get(corner, found), **cleared)
         else:
             known = self.corners.setdefault(corner, found)
         if known != found:
@@ -209,9 +252,15 @@ class Runs:
                                  f"'{view_text(common)}', the first {odd[0]}: '{view_text(self.views[odd[0]])}'")
         return next(iter(counts))
 
-    def corner_text(self, corner):
+    def corner_text(self, corner, rail=False):
+        """'tt 1.2 V 27 C'; with rail, the digital rail's level after it."""
         found = self.corners[corner]
-        return f"{corner} {found['vdd']:g} V {found['temp']:g} C"
+        text = f"{corner} {found['vdd']:g} V {found['temp']:g} C"
+        if rail:
+            if found["vddd"] is None:
+                raise DatasheetError(f"corner {corner}: no vddd in the runs' headers")
+            text += f", VDDD {found['vddd']:g} V"
+        return text
 
 
 # The model against the transistors (bench model_check, a command bench)
@@ -292,14 +341,30 @@ ROW_FIGURES = {
     "tc": ("tc", "tc_ppm"),
     "psrr": ("psrr", "psrr100_db"),
     "step_recovery": ("line_step", "recovery_us"),
+    # the power-down table's
+    "idd_pd_tt": ("pd", "idd_pd_pa"),
+    "idd_pd": ("pd", "idd_pd_pa"),
+    "idd_pd_vddd_low": ("pd", "idd_pd_pa"),
+    "idd_pd_vddd_high": ("pd", "idd_pd_pa"),
+    "pd_vout": ("pd", "pd_vout_mv"),
+    "wake": ("wake", "wake_us"),
+    "wake_vddd_off": ("pd", "wake_us"),
+}
+# the points at which make datasheet runs each swept bench, as signoff names them in 'where'
+SWEPT = {
+    "psrr": ((("vdd", PSRR_VDD),),),
+    "startup": tuple((("vdd", vdd),) for vdd in STARTUP_VDD),
+    "wake": tuple((("vdd", vdd),) for vdd in WAKE_VDD),
+    "pd": ((), (("vdd", "1.8"), ("vddd", "1.6")), (("vdd", "1.1"), ("vddd", "1.95")), (("pd_fall", "100u"),)),
 }
 
 
-def check_values(runs):
-    """Each row that values.csv of the corners and psrr runs holds at a corner must equal the
-    figure read from that corner's folder: the folders are the runs that signoff judged."""
-    checked = 0
-    for run in ("corners", "psrr"):
+def check_values(runs, run_names):
+    """Each row that values.csv of the named runs holds at a corner, of those the tables repeat,
+    must equal the figure read from that corner's folder: the folders are the runs that signoff
+    judged. Returns how many figures were compared (one figure judged by two rows counts once)."""
+    checked = set()
+    for run in run_names:
         path = os.path.join(runs.out, run, "spec", "values.csv")
         if not os.path.exists(path):
             raise DatasheetError(f"{path}: missing")
@@ -314,24 +379,96 @@ def check_values(runs):
             corner = where[0]
             if corner not in CORNERS:
                 continue
-            vdd = None
-            if len(where) == 2 and where[1].startswith("vdd="):
-                vdd = where[1][4:]
-            elif len(where) != 1:
-                raise DatasheetError(f"{path}: row {row['row']} at '{row['where']}' not understood")
+            points = []
+            for point in where[1:]:
+                key, _, value = point.partition("=")
+                if not key or not value:
+                    raise DatasheetError(f"{path}: row {row['row']} at '{row['where']}' not understood")
+                points.append((key, value))
             bench, name = ROW_FIGURES[row["row"]]
-            swept = {"psrr": (PSRR_VDD,), "startup": STARTUP_VDD}.get(bench, (None,))
-            if vdd not in swept:
-                raise DatasheetError(f"{path}: row {row['row']} at '{row['where']}': not a supply "
+            if tuple(points) not in SWEPT.get(bench, ((),)):
+                raise DatasheetError(f"{path}: row {row['row']} at '{row['where']}': not a point "
                                      f"that make datasheet runs")
-            value = figure(runs.path(bench, corner, vdd), name)
+            folder_path = runs.path(bench, corner, at=points)
+            value = figure(folder_path, name)
             if abs(float(row["value"]) - value) > 1e-4 * max(abs(value), 1e-12):
                 raise DatasheetError(f"{path}: row {row['row']} at {row['where']} is {row['value']}, "
                                      f"its folder's post.log {value:g}")
-            checked += 1
-    if checked == 0:
-        raise DatasheetError("values.csv of the runs holds none of the rows the table repeats")
-    return checked
+            checked.add((folder_path, name))
+    if not checked:
+        raise DatasheetError(f"values.csv of the runs {', '.join(run_names)} holds none of the rows "
+                             f"the tables repeat")
+    return len(checked)
+
+
+# Rows not met in the runs
+
+STATUS = re.compile(r"^(met|missed)\b")
+
+
+def row_names(config=os.path.join(ROOT, CONFIG)):
+    """Each row by its 'about' text, from the configuration and the files it includes: its name,
+    its own corners (None: every corner) and its samples (None: no mismatch)."""
+    import tomllib
+    names, todo, seen = {}, [config], set()
+    while todo:
+        path = todo.pop()
+        if path in seen or not os.path.exists(path):
+            continue
+        seen.add(path)
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        included = data.get("include", [])
+        todo += [os.path.join(ROOT, name) for name in ([included] if isinstance(included, str) else included)]
+        for spec in data.get("spec", []):
+            names.setdefault(spec.get("about", ""), (spec["name"], spec.get("corners"), spec.get("samples")))
+    return names
+
+
+def own_text(corners, samples):
+    where = ", ".join(corners) if corners else "every corner"
+    return f"{where}, {samples} samples" if samples else where
+
+
+def misses(out):
+    """The rows that signoff judged in the runs and that were not met, from each run's
+    spec/table.md: (run, row, limit, worst, unit, where, the row's own corners and samples).
+    signoff sim judges every row of a bench at the corners and samples given on its command line,
+    in place of the row's own; a miss at such a point is listed in the datasheet. A miss at one
+    of the row's own corners with its own samples (which the sign-off would fail), a row not in
+    the configuration, and any status other than met or missed (a run that failed) stop the
+    script."""
+    names = row_names()
+    found = []
+    for run in RUNS:
+        path = os.path.join(out, run, "spec", "table.md")
+        if not os.path.exists(path):
+            raise DatasheetError(f"{path}: missing")
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip().startswith("|")]
+        if len(lines) < 2 or lines[0].split("|")[1].strip() != "Row":   # a run without rows has none
+            raise DatasheetError(f"{path}: no table of rows")
+        for line in lines[2:]:
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            if len(cells) != 8:
+                raise DatasheetError(f"{path}: row '{line}' not understood")
+            about, limit, worst, unit, where, _, _, status = cells
+            match = STATUS.match(status)
+            if not match:
+                raise DatasheetError(f"{path}: row '{about}' at {where}: {status}")
+            if match.group(1) != "missed":
+                continue
+            if about not in names:
+                raise DatasheetError(f"{path}: row '{about}' missed at {where}, and not in {CONFIG}")
+            name, corners, samples = names[about]
+            corner = re.split(r"[ ,]", where)[0]
+            ran = re.search(r"--samples (\d+)", RUNS[run])
+            ran = int(ran.group(1)) if ran else 0
+            if (corners is None or corner in corners) and (not samples or samples == ran):
+                raise DatasheetError(f"{path}: row {name} missed at {where}, at its own corner and "
+                                     f"samples: {status}")
+            found.append((run, name, limit, worst, unit, where, own_text(corners, samples)))
+    return found
 
 
 # Curves
@@ -508,42 +645,65 @@ def plot_line_step(plt, runs, doc):
     return save(plt, fig, doc, "datasheet_line_step.png", footnote(runs, "line_step", "corners", CORNERS))
 
 
-def mismatch(runs):
-    """Vref of each of the 100 samples, and the summary of scripts/mismatch_summary.py."""
-    run = os.path.join(runs.out, "mismatch")
-    folders = sorted(glob.glob(os.path.join(run, "spec", "op", "tt_sample_*")))
-    if len(folders) != SAMPLES:
-        raise DatasheetError(f"{run}/spec/op: {len(folders)} samples at tt, expected {SAMPLES} "
-                             f"(run `{command(runs.out, 'mismatch')}`)")
+def mismatch(runs, corner):
+    """Vref of each fixed-seed sample of the op bench at a corner, from that corner's mismatch
+    run, and the summary of scripts/mismatch_summary.py (mean, sigma) over the same samples."""
+    name, expected = MISMATCH[corner]
+    run = os.path.join(runs.out, name)
+    folders = sorted(glob.glob(os.path.join(run, "spec", "op", f"{corner}_sample_*")))
+    if len(folders) != expected:
+        raise DatasheetError(f"{run}/spec/op: {len(folders)} samples at {corner}, expected {expected} "
+                             f"(run `{command(runs.out, name)}`)")
     values = []
     for path in folders:
         runs.views[path] = view(path)
-        if conditions(path, "tt") != runs.corners["tt"]:
-            raise DatasheetError(f"{path}: not at the conditions of tt in the other runs")
+        if conditions(path, corner) != runs.corners[corner]:
+            raise DatasheetError(f"{path}: not at the conditions of {corner} in the other runs")
         values.append(figure(path, "vref_v"))
     try:
-        summary = summarise(run, "tt")
+        summary = summarise(run, corner)
     except SummaryError as error:
         raise DatasheetError(str(error)) from None
-    if summary["missing"] or summary["count"] != SAMPLES:
-        raise DatasheetError(f"{run}: samples without Vref: {' '.join(summary['missing'])}")
-    return values, summary
+    if summary["missing"] or summary["count"] != expected:
+        raise DatasheetError(f"{run}: samples without Vref at {corner}: {' '.join(summary['missing'])}")
+    return dict(summary, values=values, run=name)
 
 
-def plot_mismatch(plt, runs, doc, values, summary):
+def mismatch_runs_text(samples):
+    """'run mismatch (tt), run mismatch_ss_ff (ss, ff)', in the order of CORNERS."""
+    names = {}
+    for corner in CORNERS:
+        names.setdefault(samples[corner]["run"], []).append(corner)
+    return ", ".join(f"run {name} ({', '.join(corners)})" for name, corners in names.items())
+
+
+def plot_mismatch(plt, runs, doc, samples):
+    """The samples of each corner on one axis: the corners' spread of the nominal against each
+    corner's spread under mismatch."""
     fig, axis = plt.subplots(figsize=FIGSIZE)
-    mean, sigma = summary["mean"], summary["sigma"]
-    axis.hist([value * 1e3 for value in values], bins=20, color=COLOURS["tt"], edgecolor="white")
-    axis.axvline(mean * 1e3, color="black", linewidth=0.9)
-    axis.set_xlabel("Vref at VOUT (mV)")
+    every = [value * 1e3 for corner in CORNERS for value in samples[corner]["values"]]
+    width = 0.5   # mV a bin, the same at every corner
+    low = math.floor(min(every) / width) * width
+    high = math.ceil(max(every) / width) * width
+    bins = [low + index * width for index in range(int(round((high - low) / width)) + 1)]
+    for corner in CORNERS:
+        found = samples[corner]
+        mean, sigma = found["mean"], found["sigma"]
+        axis.hist([value * 1e3 for value in found["values"]], bins=bins, color=COLOURS[corner],
+                  alpha=0.8, edgecolor="white", linewidth=0.4,
+                  label=f"{runs.corner_text(corner)}: {found['count']} samples, mean {mean * 1e3:.2f} mV, "
+                        f"3 sigma {3 * sigma * 1e3:.2f} mV")
+        for edge in (mean - 3 * sigma, mean + 3 * sigma):
+            axis.axvline(edge * 1e3, color=COLOURS[corner], linewidth=0.8, linestyle="--")
+    axis.set_xlabel("Vref at VOUT (mV); dashed: mean - 3 sigma and mean + 3 sigma of each corner")
     axis.set_ylabel("samples")
-    axis.set_title(f"Vref under mismatch, {SAMPLES} samples at tt, seed 1 (bench op): "
-                   f"sigma/mean {sigma / mean * 100:.2f} %")
+    axis.set_title(f"Vref under mismatch, {SAMPLES} samples at tt and {CORNER_SAMPLES} at ss and ff, "
+                   "seed 1 (bench op)")
     axis.grid(True, alpha=0.3)
-    axis.text(0.02, 0.95, f"mean {mean * 1e3:.2f} mV\nsigma {sigma * 1e3:.2f} mV\n"
-              f"range {min(values) * 1e3:.2f} to {max(values) * 1e3:.2f} mV",
-              transform=axis.transAxes, va="top", fontsize=7)
-    return save(plt, fig, doc, "datasheet_mismatch.png", footnote(runs, "op", "mismatch", ("tt",)))
+    axis.legend(fontsize=7, loc="upper left")
+    note = (f"bench op, {', '.join(runs.corner_text(c) for c in CORNERS)}; view: {view_text(runs.view())}\n"
+            f"run: {command(runs.out, 'mismatch')}\nrun: {command(runs.out, 'mismatch_ss_ff')}")
+    return save(plt, fig, doc, "datasheet_mismatch.png", note)
 
 
 def noise_spectrum(runs):
@@ -582,14 +742,27 @@ def spread(values, fmt):
 
 
 def characteristics(runs):
+    """The rows of the electrical characteristics, and the mismatch samples of each corner."""
     rows = []
 
     def row(name, where, bench, pick, unit, fmt, vdd=None):
         values = {corner: pick(runs.path(bench, corner, vdd)) for corner in CORNERS}
         rows.append((name, where, *spread(values, fmt), unit, run_of(bench)))
 
-    row("Output voltage, Vref at VOUT", "100 us ramp from 0 V; mean of the last 1 ms of 15 ms", "op",
+    row("Output voltage, Vref at VOUT, nominal (mismatch excluded)",
+        "100 us ramp from 0 V; mean of the last 1 ms of 15 ms; no mismatch", "op",
         lambda p: figure(p, "vref_v"), "V", "{:.4f}")
+    # the same bench under mismatch: min and max are mean -/+ 3 sigma of the samples, each corner
+    samples = {corner: mismatch(runs, corner) for corner in CORNERS}
+    lows = {corner: found["mean"] - 3 * found["sigma"] for corner, found in samples.items()}
+    highs = {corner: found["mean"] + 3 * found["sigma"] for corner, found in samples.items()}
+    low, high = min(lows, key=lows.get), max(highs, key=highs.get)
+    rows.append(("Output voltage, Vref at VOUT, with mismatch (3 sigma)",
+                 f"as above; mean -/+ 3 sigma of the fixed-seed samples (seed 1) at each corner, "
+                 f"{SAMPLES} at tt, {CORNER_SAMPLES} at ss and ff; follower's offset included; "
+                 f"typical: the samples' mean at tt",
+                 f"{lows[low]:.4f} ({low})", f"{samples['tt']['mean']:.4f}", f"{highs[high]:.4f} ({high})",
+                 "V", mismatch_runs_text(samples).replace("run ", "")))
     row("Supply current, whole circuit", "as above, from the supply", "op",
         lambda p: figure(p, "idd_na"), "nA", "{:.2f}")
     row("Temperature coefficient, box method", "0 to 70 C in 5 C steps, operating points", "tc",
@@ -609,7 +782,50 @@ def characteristics(runs):
         lambda p: max(figure(p, "peak_up1_mv"), figure(p, "peak_down1_mv")), "mV", "{:.2f}")
     row("Recovery after a supply edge", "back within 1 % of VOUT before the edge, slowest of four",
         "line_step", lambda p: figure(p, "recovery_us"), "us", "{:.0f}")
-    return rows
+    return rows, samples
+
+
+def power_down(runs):
+    """The rows of the power-down table (benches pd and wake, run power_down), and the slowest
+    wake-up after the shortest and after the longest PD pulses of the wake bench."""
+    rows = []
+
+    def row(name, where, bench, pick, unit, fmt, vdd=None, at=()):
+        values = {corner: pick(runs.path(bench, corner, vdd, at)) for corner in CORNERS}
+        rows.append((name, where, *spread(values, fmt), unit, run_of(bench)))
+
+    held = "PD high 4 ms; mean over 1 ms, ending 0.1 ms before PD falls"
+    row("Supply current, PD = 1", f"PD at the corner's VDDD; {held}", "pd",
+        lambda p: figure(p, "idd_pd_pa"), "pA", "{:.1f}")
+    row("Supply current, PD = 1, PD under VDD", f"VDDD 1.6 V, VDD 1.8 V; {held}", "pd",
+        lambda p: figure(p, "idd_pd_pa"), "pA", "{:.1f}", at=(("vdd", "1.8"), ("vddd", "1.6")))
+    row("Supply current, PD = 1, PD over VDD", f"VDDD 1.95 V, VDD 1.1 V; {held}", "pd",
+        lambda p: figure(p, "idd_pd_pa"), "pA", "{:.1f}", at=(("vdd", "1.1"), ("vddd", "1.95")))
+    row("VOUT while powered down", "largest VOUT from 1 ms after PD rises until it falls", "pd",
+        lambda p: figure(p, "pd_vout_mv") * 1e3, "uV", "{:.2f}")
+    row("VREG discharge", "from PD's rise until VREG is under 1 % of its running level", "pd",
+        lambda p: figure(p, "vreg_discharge_us"), "us", "{:.2f}")
+    discharge = max(figure(runs.path("pd", corner), "vreg_discharge_us") for corner in CORNERS)
+    shortest, longest = [], []
+    for corner in CORNERS:
+        for vdd in WAKE_VDD:
+            path = runs.path("wake", corner, vdd)
+            high = figure(path, "pd_min_1ns_high_us")
+            if abs(high - PD_MIN_US) > 0.01 * PD_MIN_US:
+                raise DatasheetError(f"{path}: the shortest PD pulse is {high:g} us, not the minimum "
+                                     f"PD time of {PD_MIN_US:g} us")
+            shortest += [figure(path, "wake_min_1ns_us"), figure(path, "wake_min_1ms_us")]
+            longest += [figure(path, "wake_10ms_1ns_us"), figure(path, "wake_10ms_1ms_us")]
+    rows.append(("Minimum PD time", "PD high at least this long before it falls; the wake bench's "
+                 "shortest pulse at every corner and supply", f"{PD_MIN_US:.0f}", "", "", "us", "power_down"))
+    for vdd in WAKE_VDD:
+        row(f"Wake-up time, VDD {vdd} V", "from PD's fall, VDD steady, until VOUT stays within 1 %; slowest "
+            "of PD high 100 us or 10 ms, falling in 1 ns or 1 ms", "wake",
+            lambda p: figure(p, "wake_us"), "us", "{:.0f}", vdd)
+    row("Wake-up time, VDDD removed", "PD falls with the digital rail over 100 us, after 4 ms high; "
+        "until VOUT stays within 1 %", "pd", lambda p: figure(p, "wake_us"), "us", "{:.0f}",
+        at=(("pd_fall", "100u"),))
+    return rows, {"shortest": max(shortest), "longest": max(longest), "discharge": discharge}
 
 
 def markdown_table(header, rows):
@@ -649,7 +865,8 @@ def paragraph(*sentences):
     return textwrap.wrap(" ".join(sentences), width=100, break_on_hyphens=False) + [""]
 
 
-def generated(runs, rows, checked, noise, blocks, areas, sign_area, values, summary, sizes):
+def generated(runs, rows, checked, samples, missed, pd_rows, pd_checked, wakes, noise, blocks, areas,
+              sign_area, sizes):
     corners = "; ".join(f"{runs.corner_text(c)}, passives {runs.corners[c]['passives']}" for c in CORNERS)
     the_view = view_text(runs.view())
     lines = ["## Electrical characteristics", ""]
@@ -663,17 +880,58 @@ def generated(runs, rows, checked, noise, blocks, areas, sign_area, values, summ
         "judged in the same runs, and equal them (spec/values.csv).")
     lines += markdown_table(("parameter", "conditions", "min", "typ", "max", "unit", "run"), rows)
     lines += [""]
-    mean, sigma = summary["mean"], summary["sigma"]
     lines += paragraph(
-        f"Under mismatch: {SAMPLES} samples of the op bench at {runs.corner_text('tt')}, seed 1 (run",
-        f"mismatch, every sample started; view: {the_view}). The follower's offset is included.")
-    lines += markdown_table(("figure, Vref at VOUT", "value", "unit"), [
-        ("mean", f"{mean:.4f}", "V"),
-        ("least sample", f"{min(values):.4f}", "V"),
-        ("greatest sample", f"{max(values):.4f}", "V"),
-        ("sigma / mean", f"{sigma / mean * 100:.2f}", "%"),
-        ("3 sigma", f"{3 * sigma * 1e3:.2f}", "mV"),
+        "The nominal row is the circuit without mismatch at each corner; the row with mismatch takes",
+        "the mean less and plus 3 sigma of each corner's samples, and its minimum and maximum are the",
+        "lowest and highest of those over the corners.",
+        f"Under mismatch: fixed-seed samples (seed 1) of the op bench, {SAMPLES} at",
+        f"{runs.corner_text('tt')} (run mismatch) and {CORNER_SAMPLES} each at {runs.corner_text('ss')} and",
+        f"{runs.corner_text('ff')} (run mismatch_ss_ff); every sample started (view: {the_view}). The",
+        "follower's offset is included. The nominal is the op bench of run corners.")
+
+    def each(pick, fmt):
+        return [fmt.format(pick(samples[corner])) for corner in CORNERS]
+
+    nominal = {corner: figure(runs.path("op", corner), "vref_v") for corner in CORNERS}
+    lines += markdown_table(("figure, Vref at VOUT", *CORNERS, "unit"), [
+        ("samples", *each(lambda f: f["count"], "{:d}"), ""),
+        ("run", *each(lambda f: f["run"], "{}"), ""),
+        ("nominal, no mismatch (run corners)", *[f"{nominal[corner]:.4f}" for corner in CORNERS], "V"),
+        ("mean of the samples", *each(lambda f: f["mean"], "{:.4f}"), "V"),
+        ("least sample", *each(lambda f: min(f["values"]), "{:.4f}"), "V"),
+        ("greatest sample", *each(lambda f: max(f["values"]), "{:.4f}"), "V"),
+        ("sigma / mean", *each(lambda f: f["sigma"] / f["mean"] * 100, "{:.2f}"), "%"),
+        ("3 sigma", *each(lambda f: 3 * f["sigma"] * 1e3, "{:.2f}"), "mV"),
+        ("mean - 3 sigma", *each(lambda f: f["mean"] - 3 * f["sigma"], "{:.4f}"), "V"),
+        ("mean + 3 sigma", *each(lambda f: f["mean"] + 3 * f["sigma"], "{:.4f}"), "V"),
     ])
+    rails = "; ".join(runs.corner_text(corner, rail=True) for corner in CORNERS)
+    lines += ["", "## Power-down", ""]
+    lines += paragraph(
+        "PD = 1, PD at the digital rail VDDD, powers the reference down: the start-ups are clamped,",
+        "VREG and VBN are discharged and VOUT is switched to VSS. When PD falls the clamps let go and",
+        "EN's rising edge kicks both start-ups. Minimum, typical (tt) and maximum over the three corners",
+        f"({rails}), at each corner's VDD, temperature and VDDD unless the conditions say otherwise;",
+        "PD comes from a driver of 1 kOhm, in edges of 1 ns unless the conditions say otherwise",
+        f"(benches pd and wake, run power_down; view: {the_view}). {pd_checked} of these figures are",
+        "also rows that signoff judged in the same run, and equal them (spec/values.csv).")
+    lines += markdown_table(("parameter", "conditions", "min", "typ", "max", "unit", "run"), pd_rows)
+    lines += [""]
+    lines += paragraph(
+        f"The minimum PD time of {PD_MIN_US:.0f} us is for the chip's control to hold; VREG discharges in",
+        f"at most {wakes['discharge']:.2f} us of it (row VREG discharge). The slowest wake-up after the",
+        f"{PD_MIN_US:.0f} us pulses is {wakes['shortest']:.0f} us, and after the 10 ms pulses",
+        f"{wakes['longest']:.0f} us (bench wake, every corner, VDD {' and '.join(WAKE_VDD)} V, run power_down).")
+    if missed:
+        lines += ["## Rows judged outside their own corners", ""]
+        lines += paragraph(
+            "signoff sim judges every row of the benches it runs at the corners and samples of its",
+            "command line, in place of each row's own. These rows, judged in the runs of make datasheet",
+            "at corners or samples other than their own, were not met there (each run's spec/table.md);",
+            "at their own corners the sign-off judges them.")
+        lines += markdown_table(("run", "row", "its own corners", "limit", "figure", "where"), [
+            (run, name, own, f"{limit} {unit}".strip(), f"{worst} {unit}".strip(), where)
+            for run, name, limit, worst, unit, where, own in missed])
     lines += ["", "## Output noise (.noise, tt)", ""]
     lines += paragraph(
         "From ngspice's small-signal noise analysis (`.noise`) of the whole circuit at its started",
@@ -710,7 +968,7 @@ def generated(runs, rows, checked, noise, blocks, areas, sign_area, values, summ
         f"of its GDS) with {core[3]:.0f} fF of extracted wiring, as `make layout` (bash scripts/layout.sh)",
         f"printed it in the run of make datasheet; {compared} The generator, bv_igen, is",
         f"{areas['bv_igen'][0]:.0f} um2 and its start-up, bv_su_igen, {areas['bv_su_igen'][0]:.0f} um2. The",
-        "pre-regulator, its start-up and the follower are not drawn yet.")
+        "pre-regulator, its start-up, the follower and the power-down input are not drawn yet.")
     lines += ["![The drawn core, bv_core (make layout-picture)](bv_core_layout.png)", "",
               "*The drawn core, bv_core, from its GDS (make layout-picture).*", ""]
     lines += model_section(runs) + [""]
@@ -727,7 +985,8 @@ def generated(runs, rows, checked, noise, blocks, areas, sign_area, values, summ
         ("datasheet_startup.png", "Start-up on the 100 us ramp to 1.1 and 1.8 V, VDD and VOUT, tt, ss and ff "
                                   "(bench startup), run corners"),
         ("datasheet_line_step.png", "Supply-step response, tt, ss and ff (bench line_step), run corners"),
-        ("datasheet_mismatch.png", f"Vref of {SAMPLES} mismatch samples at tt, seed 1 (bench op), run mismatch"),
+        ("datasheet_mismatch.png", f"Vref of {SAMPLES} mismatch samples at tt and {CORNER_SAMPLES} at ss and ff, "
+                                   "seed 1 (bench op), runs mismatch and mismatch_ss_ff"),
         ("datasheet_noise.png", "Output noise density, .noise at tt (bench noise), run tt"),
     )
     for name, caption in captions:
@@ -764,8 +1023,11 @@ def main(argv):
                 raise DatasheetError(f"{os.path.join(arguments.out, run)}: missing "
                                      f"(run `{command(arguments.out, run)}`)")
         runs = Runs(arguments.out)
-        rows = characteristics(runs)
-        checked = check_values(runs)
+        rows, samples = characteristics(runs)
+        checked = check_values(runs, ("corners", "psrr"))
+        pd_rows, wakes = power_down(runs)
+        pd_checked = check_values(runs, ("power_down",))
+        missed = misses(arguments.out)
         noise_path = runs.path("noise", "tt")
         noise = {name: figure(noise_path, name) for name, _ in measure.NOISE_SPOTS_HZ}
         noise["noise_01_10_uv"] = figure(noise_path, "noise_01_10_uv")
@@ -773,7 +1035,6 @@ def main(argv):
         blocks = {key: figure(blocks_path, f"idd_{key}_na") for key in BLOCK_NAMES}
         blocks["total"] = figure(blocks_path, "idd_total_na")
         blocks["balance"] = figure(blocks_path, "idd_balance_pct")
-        values, summary = mismatch(runs)
         areas = layout_areas()
         sign_area = signoff_area()
         if sign_area is not None and abs(sign_area - areas["bv_core"][0]) > 0.5:
@@ -786,10 +1047,11 @@ def main(argv):
             "datasheet_psrr.png": plot_psrr(plt, runs, arguments.doc),
             "datasheet_startup.png": plot_startup(plt, runs, arguments.doc),
             "datasheet_line_step.png": plot_line_step(plt, runs, arguments.doc),
-            "datasheet_mismatch.png": plot_mismatch(plt, runs, arguments.doc, values, summary),
+            "datasheet_mismatch.png": plot_mismatch(plt, runs, arguments.doc, samples),
             "datasheet_noise.png": plot_noise(plt, runs, arguments.doc, noise),
         }
-        lines = generated(runs, rows, checked, noise, blocks, areas, sign_area, values, summary, sizes)
+        lines = generated(runs, rows, checked, samples, missed, pd_rows, pd_checked, wakes, noise, blocks,
+                          areas, sign_area, sizes)
         write_generated(os.path.join(arguments.doc, "datasheet.md"), lines)
     except DatasheetError as error:
         print(f"datasheet.py: {error}", file=sys.stderr)

@@ -864,3 +864,17 @@ def test_line_step_ignores_the_start_up_ramp(tmp_path, capsys):
     assert len(measure.supply_edges(times, supply)) == 5
     assert run_step(tmp_path, "\n".join(rows) + "\n") == 0
     assert figures_of(capsys.readouterr().out)["recovery_us"] > 0.0
+
+
+def test_sat_leaves_out_a_schematic_device_cut_at_the_column(tmp_path, capsys):
+    """A schematic block's device whose name the listing cuts right before its model (here the
+    pre-regulator's XMdis, 21 characters) is left out of the listing of every device: it is read
+    by name from its own listing. The figures are those of the test input."""
+    text = sat_log().replace(
+        "     device m.xdut.xo.xcore.x0.ms\n      model xdut.xo.xcore.x0:n\n        vds              0.200000\n      vdsat             0.0450000\n",
+        "     device m.xdut.xo.xcore.x0.ms m.xdut.xo.xpreg.xmdis\n      model xdut.xo.xcore.x0:n xdut.xo.xpreg.xmdis:n\n"
+        "        vds              0.200000             0.8000000\n      vdsat             0.0450000             0.0400000\n")
+    assert "xpreg.xmdis" in text
+    assert run_sat(tmp_path, text) == 0
+    vt = measure.BOLTZMANN_OVER_Q * 343.15
+    assert f"sat_margin_vt = {0.100 / vt:.6g}" in capsys.readouterr().out

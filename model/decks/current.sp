@@ -7,6 +7,7 @@
 .nodeset v(v1)=0.147 v(vref)=0.301 v(xsui.kick)=0 v(xsup.kick)=0 v(vreg)=0.852
 .nodeset v(g)={vdd-0.324} v(xpreg.x)={vdd-0.312} v(xpreg.n1)=0.369 v(xpreg.ns)=0.153
 .nodeset v(xbuf.pb)={vdd-0.417} v(xbuf.t)=0.685 v(xbuf.g)=0.308 v(vout)=0.301
+.nodeset v(xin.nb)={vdd} v(pdv)=0 v(en)={vdd} v(xsup.c)=0 v(xsui.c)=0
 
 vsup vsrc 0 {vdd}
 rsup vsrc vsl 10

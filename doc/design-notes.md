@@ -47,7 +47,120 @@ corners and the saturation listing of the present netlist.
   had a single wide nfet_01v8 for Me. The mismatch rows needed both changes (below), and pm_preg
   is still 65 degrees or more at every corner and crossing.
 
+- **Power-down adds a seventh leaf, bv_in**, with three inverters on VDD rather than the plan's
+  two: PD, then PDV (PD restored on VDD), then EN. EN comes one stage after PDV so that the
+  clamps on the kick nodes have let go before EN's edge reaches the coupling capacitors. A
+  long NMOS keeper, gated by EN, holds PD low while its driver has no rail.
+- **VBP has no switch of its own.** It sits on the generator's PMOS diode, so it follows VREG
+  to VSS when the rail is discharged, which is its off level.
+- **The generator's start-up gates its kick through a PMOS on VBN**, as the pre-regulator's
+  does, and clamps its C and KICK; the plan drives its capacitor from EN and no more. The next
+  section has the reason.
+- **bv_igen has a boost capacitor from VREG onto VR** (two MIM units, 2.9 pF), for the
+  brown-out (below). It is drawn over the transistor array, so the block keeps its size.
+- **baivolt has a fourth port, PD, and baivolt_open two more**: VSSP, the pre-regulator
+  start-up's ground, which bench op reads through an ammeter, and PD.
+
+## Power-down
+
+PD comes from the chip's digital rail, VDDD (1.6 to 1.95 V), which is independent of VDD. bv_in
+reads it with one inverter of regular-threshold devices on VDD: PD may sit 0.2 V under VDD
+(VDDD 1.6 V, VDD 1.8 V), where an lvt PMOS would conduct nanoamps, or 0.85 V over it (1.95 V
+against 1.1 V), where it drives only gates. Two more inverters give PDV, PD on VDD's levels,
+and EN, its inverse. With PD high:
+
+| block | what PD does | device |
+|---|---|---|
+| bv_preg | G to VDD, so the pass device is off | XMoff, pfet_01v8 on EN |
+| bv_preg | VREG to VSS | XMdis, nfet_01v8 on PDV |
+| bv_su_igen | VBN to VSS; C and KICK to VSS | XMo, XMcc and XMc on PDV |
+| bv_su_preg | C and KICK to VSS | XMcc and XMkc on PDV |
+| bv_buf | PB to VDD, so the tail is off; VOUT to VSS | XMpo on EN, XMvo on PDV |
+
+VBP sits on the generator's PMOS diode and goes to VSS with VREG. What is left is leakage: the
+six lvt units of the pass device with the whole supply across them, and the follower's four lvt
+tail units. Both start-ups couple EN's edge onto C: a supply ramp with PD low raises EN with
+VDD, and PD falling is an edge of the whole supply on EN, one inverter after PDV has let go of
+the clamps. While PD is high EN stays at VSS, so a supply ramp or step couples nothing, and
+the clamps hold both kick nodes at VSS in any case. Since VREG is discharged, a wake-up after a
+short PD pulse is a start-up from rest like any other.
+
+The minimum PD time is 100 us. The pd bench prints how long VREG takes to fall under 1 % of its
+level after PD rises (vreg_discharge_us): about 1.5 us at ss 0 C, the slowest corner, so the
+minimum holds a margin of more than 50. The control block holds PD high for at least that time.
+
+Every device that power-down adds on VREG is off while the reference runs: XMdis leaks 1.5 pA
+at ff 70 C 1.8 V, against a unit sink of about 1.7 nA there (operating point of the sat bench at
+ff, schematic netlists). A load on VREG lowers I_e = I_b - I_load/k, and 1.5 pA is under a
+thousandth of a unit, so I_b needs no share of it and VREG's window is version 1's.
+
 ## Failures and fixes
+
+### The generator's kick re-armed by supply steps
+With its coupling capacitor moved from VREG to EN, the generator's start-up saw every supply
+step: EN follows VDD, so a 0.7 V edge in 1 us lifted KICK to about 0.6 V, XMk pulled VBP down
+and the generator overshot. VOUT moved by 156 mV at tt and was back within 1 % only after 1.5 to
+1.9 ms (bench line_step at tt, ss and ff, schematic netlists), against the 1 ms of the row
+step_recovery, which version 1 meets with 90 to 123 us. The pre-regulator's start-up met the
+same fault in version 1 (below, "A supply step re-armed the pre-regulator's start-up"), and the
+same cure serves: the capacitor now charges a node C, which reaches KICK only through XMg, a
+long lvt PMOS whose gate is VBN, and C has a release of its own. The 0.7 V edge now moves VOUT by
+about 10 mV and it is back within 1 % after 100 to 256 us (bench line_step, schematic netlists).
+
+### A brown-out: four attempts
+The brown-out bench takes VDD from its corner's level to 0.5 V for 1 ms and back, each edge in
+10 us, and the row brownout wants VOUT back within 1 % in 5 ms. Version 1 takes 7.9 ms at tt
+and 10.7 ms at ss. During the dip the generator does not stop: VREG follows VDD down to about
+0.5 V, the mirror runs in triode and the current falls to about a quarter, and VBN, on several
+picofarads of gates, sags only 20 to 40 mV. VR, the gate of Mr, sags with the current. When VDD
+comes back the generator restarts from about 40 % of its current, and the loop takes it back
+through VR's gate charge (about 700 um2 of Mr and Mrd gate), charged by the generator's own
+current: about 10 ms at ss. A kick strong enough to shorten this fires just as well on a 0.7 V
+supply step, because the two edges look alike (EN rises by 0.6 V in a brown-out at 1.1 V and by
+0.7 V in the step, and VBN differs by about 40 mV). Each attempt was run as `signoff sim
+signoff/baivolt.toml brownout line_step --corner tt,ss,ff --at vdd=1.1,1.8 --schematic --samples 0`
+(schematic netlists of every block); attempts 3 and 4 ran at each corner's own supply.
+
+| attempt | change | brownout (worst) | step_recovery (worst) |
+|---|---|---|---|
+| 1 | generator's capacitor on EN, kick nfet_01v8, no gate | 5745 us at ss 1.1 V | 1914 us at ss (missed) |
+| 2 | the same with an lvt kick | 952 us at ss 1.1 V; at ff 1.1 V not back at all (VREG 0.52 V at the end) | 2106 us at ss (missed) |
+| 3 | the kick gated by VBN through XMg (attempt 1 with the gate) | 9813 us at ss (missed) | 256 us at tt |
+| 4 | attempt 3 and a 2.9 pF boost capacitor from VREG onto VR | 1953 us at ff | 169 us at ff |
+
+Attempt 4 leaves the kicks as they are and mends the slow node instead: VREG comes back from
+0.5 V to its level within about 0.3 ms, and the capacitor couples that rise onto VR, which
+restores the generator's current at once. VREG does not move on a supply step (a few
+millivolts), so the step is untouched. A capacitor of 1 pF gave 5886 us at ss and 3 pF 1025 us
+(bench runs brownout at ss in a copy of the run's folder, not kept). The extracted figures are
+in the README.
+
+### Power-down benches: first cuts
+- The wake-up windows were 10 ms at first. At ss the wake-up overshoots and VOUT creeps back
+  over about 8 ms, so the start-up bench's rule (the last 5 ms flat within 0.2 %) refused the
+  window (bench run pd at ss). Every window after a fall of PD or a return of the supply is now
+  16 ms, and the brown-out's 31 ms.
+- The supply current with PD high was first averaged up to the last point of PD's plateau,
+  which lies on the falling edge: 1.09 nA at tt instead of 27.5 pA (bench run pd at tt). The
+  window now ends 0.1 ms before PD falls.
+- The brown-out's started-state check first read the point just before the supply crossed
+  0.6 V, in the middle of the 10 us fall; it now reads the state 0.1 ms before the dip.
+- With PD held high the pd bench reads VOUT at a few tenths of a microvolt, which signoff took
+  for a figure that had lost its unit prefix. The bench lists pd_vout_mv in `as_printed`.
+- A deck cannot take a parameter expression in the control section's `tran`; the wake bench's
+  PD edges sit at fixed times and only the minimum PD time is a parameter.
+
+### A steep start-up ramp counted as a supply edge
+At ff 1.8 V the line_step bench found five fast edges where the deck has four: the start-up
+ramp (1.8 V in 100 us) with the pin's ringing ran faster than the 20 V/ms that marks an edge
+(bench run line_step at ff, schematic netlists). The bench now looks for its edges after the
+first millisecond, and the tests of the measurement feed it a steep ramp.
+
+### Fault patches against the old blocks
+The patches of the faults su_preg_stuck and su_igen_removed no longer applied once the
+start-ups changed (their context lines had moved), and signoff would have counted the faults as
+broken. Both were written again against the present files.
+
 
 ### Model characterisation: first cuts
 - The copy of the rail current that loads the pre-regulator in `model/decks/blocks.sp` had its
@@ -219,8 +332,15 @@ generator's start-up. The rejection at k = 3 is under "Where the design departs 
 
 ### Follower first cut
 The follower was built as a block of its own. Single long pair and mirror devices gave only 38 dB
-of loop gain, because in the kit's long bins a single device's gm/gds hardly grows with L. Stacks
-of eight L = 5 um units give 52 dB at tt. The first mirror was oversized and its pole cost phase,
+of loop gain, because in the kit's long bins a single device's gm/gds hardly grows with L (about
+150 for nfet_01v8_lvt from L = 8 to 20 um), while a stack of n units gains n/2 to n (eight
+L = 5 um nfet_01v8_lvt units give about 970). Stacks of eight L = 5 um units give 52 dB at tt
+(46 dB at ff 70 C) against 37.6 dB for single L = 20 and L = 10 um devices, and cut the drift of
+the systematic offset over 0 to 70 C from 940 to 165 uV at tt. In each stack only the unit at the
+drain end is meant saturated; the others are the rest of one long channel. The bias is two unit
+sinks on VBN (3 nA) into a PMOS diode on VDD, and the tail mirrors it four to one (12 nA, 6 nA a
+side). Stack-internal nodes carry both neighbours' junctions, which errs high against shared
+diffusion once drawn. The first mirror was oversized and its pole cost phase,
 so it was made smaller. Its mismatch bench first reused one seed for every sample, which was fixed
 before the offset figure (sigma 0.82 mV over 200 samples, a block bench of the follower alone at tt, not kept) was taken.
 
