@@ -781,11 +781,15 @@ def wake_time(times, vout, start, stop):
     return settled - start
 
 
+def state_run(path):
+    """A transient table with its rows as started-state dicts and its times."""
+    table = read_table(path)
+    return table, rows_as_states(table, path), column(table, "time", path)
+
+
 def bench_pd():
     path = "pd.dat"
-    table = read_table(path)
-    states = rows_as_states(table, path)
-    times = column(table, "time", path)
+    table, states, times = state_run(path)
     pd = node_column(table, "pd", path)
     vout = node_column(table, "vout", path)
     pulses = pd_pulses(times, pd)
@@ -815,9 +819,7 @@ WAKE_CASES = ("min_1ns", "min_1ms", "10ms_1ns", "10ms_1ms")
 
 def bench_wake():
     path = "wake.dat"
-    table = read_table(path)
-    states = rows_as_states(table, path)
-    times = column(table, "time", path)
+    table, states, times = state_run(path)
     pulses = pd_pulses(times, node_column(table, "pd", path))
     if len(pulses) != len(WAKE_CASES):
         raise BenchError(f"{path}: {len(pulses)} PD pulses, expected {len(WAKE_CASES)}")
@@ -837,9 +839,7 @@ def bench_wake():
 
 def bench_pd_toggle():
     path = "pd_toggle.dat"
-    table = read_table(path)
-    states = rows_as_states(table, path)
-    times = column(table, "time", path)
+    table, states, times = state_run(path)
     pulses = pd_pulses(times, node_column(table, "pd", path))
     if len(pulses) != 5:
         raise BenchError(f"{path}: {len(pulses)} PD pulses, expected 5")
@@ -851,9 +851,7 @@ def bench_pd_toggle():
 
 def bench_brownout():
     path = "brownout.dat"
-    table = read_table(path)
-    states = rows_as_states(table, path)
-    times = column(table, "time", path)
+    table, states, times = state_run(path)
     supply = node_column(table, "vdd_pin", path)
     dips = [index for index in range(len(times)) if times[index] > 1e-3 and supply[index] < BROWNOUT_LOW_V]
     if not dips:

@@ -162,6 +162,50 @@ start-ups changed (their context lines had moved), and signoff would have counte
 broken. Both were written again against the present files.
 
 
+### Operating points of mismatch samples in a kicked state
+The sat bench took its listing from an operating point started from the nodesets. With the
+power-down nets in the circuit, 7 or 8 of the 60 mismatch samples at ss and ff failed ngspice's
+gmin and source stepping, and the transient fallback that followed settled with VREG at 1.06 V and VBN at
+0.80 V, a kicked state that the started-state check refused (bench sat at ss and ff, 30
+samples, extracted core). More Newton steps and finer gmin and source stepping moved the count
+to 5 or to 17, by setting, without removing it. The bench now lists its devices at the
+end of a 15 ms transient from a 100 us supply ramp, as bench op reads its figures, and every
+sample of both corners passes (least 3.01 VT at ff; the README's run has the figures).
+
+### A second operating point on the model grid
+The model check's grid at tt first gave Vref 99 uV low, and 1.3 nA more supply current, at
+0 C from 1.35 V up (run of the datasheet, and the first sign-off run of this netlist), while
+bench op at 0 C and the same supplies read the model's value. ngspice reached that point only
+through gmin stepping, which started from nodesets that left the new power-down nets (NB, PDV,
+EN, both start-ups' C) to chance. With nodesets for them in benches/nodeset.inc the grid lands on
+the started solution again: 0.301364 V at 1.35 V and 0 C against 0.301275 V before (the grid deck
+of that sign-off run, run again with each nodeset file and signoff's own ngspice start-up file).
+ngspice runs under signoff with `set ngbehavior=hsa` from a start-up file of its own, so a deck
+run by hand must be given the same file (SPICE_USERINIT_DIR) to behave the same way.
+
+### The datasheet's runs judged rows outside their corners
+`signoff sim` judges every row of a bench at the corners and samples of its command line, in
+place of the row's own, and exits with status 1 when one misses. The datasheet's mismatch run at
+ss and ff and its power-down run judge rows kept to tt (igen_spread on 100 samples, idd_pd_tt)
+at ss and ff, and the first `make datasheet` stopped there (igen_spread read 10.29 % on 30
+samples at ss on the generator before the boost, idd_pd_tt 572 pA at ff). Those two runs now
+accept status 1; `scripts/datasheet.py` lists every row missed in its runs in a table of the
+datasheet and stops on a miss at a row's own corner or on a run that failed.
+
+### Layout: the generator's start-up drawn twice, the boost over the generator
+The start-up was first redrawn for EN and two clamps: the MIM's bottom plate, which was VREG, is
+now EN on the same metal4 strip, and the two nfets sit in a second row under XMr1. When the kick
+gained its PMOS gate XMg, C's release and clamp, it was drawn again: the 10 um MIM stays at one
+end, and the devices sit in three rows beside it within its height (C's two releases above,
+KICK's two in the middle, the kick nfet, XMg and the three clamps below). XMg's n-well keeps
+0.55 to 0.6 um from the p-tap rings and is tied to EN through metal3 to the MIM's bottom plate.
+Moving the kick nfet into the bottom row cut the block from 655 to 595 um2. The generator's two
+boost MIM units sit in a column over the right half of its transistor array, where the block
+has no metal3 or metal4, so its bounding box is unchanged; the upper unit keeps the 1.2 um from
+its metal3 bottom plate to the metal3 straps that the kit's rule asks. The bottom plate over
+VR's gate wiring adds about 140 fF from VREG to VR, in parallel with the boost. Each drawing
+passed DRC, LVS and extraction on its first complete build.
+
 ### Model characterisation: first cuts
 - The copy of the rail current that loads the pre-regulator in `model/decks/blocks.sp` had its
   sign reversed: it fed VREG instead of loading it, and VREG sat at 1.39 V with 1.1 V on the pin.
