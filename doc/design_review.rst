@@ -4,8 +4,10 @@ Baivolt design review
 This table keeps the findings of the reviews of Baivolt: R1 to R6 from the review of the plan,
 S1 and S2 from the second review of the plan, L1 to L5 from the review of the first whole
 circuit, D1 to D5 from the review of the drawn core, the model and the datasheet, and V1 to V13
-from the reviews of the plan of version 2. Each line gives the failing case, its severity, the fix (or the reason for none) and
-the row, bench check, fault or run that covers it. Rows are those of ``signoff/baivolt.toml``
+from the reviews of the plan of version 2. Each line gives the failing case, its severity, the
+fix (or the reason for none) and the row, bench check, fault or run that covers it. V5 and V7
+to V13 belong to the curvature correction and the trims, which are not built yet; their lines
+say so. Rows are those of ``signoff/baivolt.toml``
 and its included limits; faults are its ``[[fault]]`` entries.
 
 .. list-table::
@@ -90,7 +92,8 @@ and its included limits; faults are its ``[[fault]]`` entries.
        follower's bias gate were looked at in the same bench (kick under 5 mV, bias gate
        within 30 mV of its level) and need no change
      - bench line_step (0.7 V and 0.1 V edges, up and down, in 1 us) and row step_recovery
-       at every corner
+       at every corner; the generator's start-up, driven from EN in version 2, has the same
+       VBN-gated path
    * - L2
      - the VREG window holds the corners or the mismatch, not both
      - high
@@ -150,10 +153,10 @@ and its included limits; faults are its ``[[fault]]`` entries.
    * - D5
      - a brown-out (0.5 V for 1 ms) takes 8 to 11 ms to recover
      - medium
-     - not fixed: the start-ups of version 2 wake from PD and from a supply ramp, but a kick
-       strong enough for the brown-out also fires on a 0.7 V supply step (three attempts in the
-       design notes)
-     - bench brownout and row brownout, pending with its best figure
+     - a kick strong enough for it also fires on a 0.7 V supply step, so the kicks stay gated by
+       VBN; instead a 2.9 pF boost capacitor from VREG onto VR, the generator's slow node, lifts
+       VR as the rail comes back (four attempts in the design notes)
+     - bench brownout and row brownout at every corner; row step_recovery
    * - V1
      - a supply edge while PD = 1 fires the pre-regulator's kick against PD
      - high

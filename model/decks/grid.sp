@@ -19,9 +19,12 @@ cload vout 0 5p
 .options reltol=1e-5
 .control
 set num_threads=1
+* each point from the nodesets: continued from the point before, the operating point at 15 C
+* and 1.35 V landed on a second solution, 66 uV under the started circuit's
 foreach t 0 15 35 55 70
-  option temp=$t
   foreach s 1.1 1.35 1.6 1.8
+    reset
+    option temp=$t
     alter vsup dc = $s
     op
     let ib = (@m.xdut.xo.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xo.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]) / 2

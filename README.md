@@ -43,54 +43,71 @@ so it holds a large margin; the design notes give the mechanism ("Power-down").
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/baivolt.toml` that `make test` made on a
-clean clone of the present netlists (CI's command, `bash .ci/run`), at the corner named; the op
-figures at ss and ff, which no row judges, are from the same run's op bench. The netlists are
-the extracted layouts of bv_igen, bv_su_igen and bv_core (capacitance only) and the schematics
-of bv_preg, bv_su_preg and bv_buf (junction areas, estimated wire loads); signoff's own table
-calls such a mix "schematic". That CI run (782 s in all, on 8 cores) ended in SIGNOFF PASS for
-signoff/baivolt.toml and for each drawn block's configuration, with every planted fault caught
-and nothing pending. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, resistors and
-capacitors high) and ff (1.8 V, 70 C, low). Mismatch rows use the sign-off's 100 (tt) or 30 (ss,
-ff) fixed-seed samples.
+Every figure below is from the run `signoff run signoff/baivolt.toml` on the present netlists,
+the run that `make test` makes (CI's command, `bash .ci/run`), at the corner named. The
+netlists are the extracted layouts of bv_igen, bv_su_igen and bv_core (capacitance only) and the
+schematics of bv_preg, bv_su_preg, bv_buf and bv_in (junction areas, estimated wire loads);
+signoff's own table calls such a mix "schematic". That run ends in SIGNOFF OPEN: every row of the
+specification and every project row below is met at tt, ss and ff, all four planted faults are
+caught, and what is open is bv_ctrl, the control block of the digital domain, with its seven
+rows and its logic fault, which are not built yet (`signoff/pending`). Each drawn block's own
+configuration ends in SIGNOFF PASS. The corners are tt (1.2 V, 27 C, VDDD 1.8 V), ss (1.1 V,
+0 C, resistors and capacitors high, VDDD 1.6 V) and ff (1.8 V, 70 C, low, VDDD 1.95 V). Mismatch
+rows use the sign-off's 100 (tt) or 30 (ss, ff) fixed-seed samples. PD is held at 0 V in every
+bench that is not about power-down.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| Vref at VOUT (vref, own row) | 0.285 to 0.315 V | 0.3010 V | 0.2946 V | 0.3076 V |
-| supply current (idd) | at most 60 nA at tt | 28.99 nA | 22.51 nA | 40.29 nA |
-| Vref change, VDD 1.1 to 1.8 V (line) | at most 2000 uV | 38.3 uV | 76.7 uV | 39.8 uV |
-| rejection at 100 Hz, 1.1 V (psrr) | at least 35 dB; 50 dB at tt (stretch) | 66.4 dB | 64.4 dB | 68.1 dB |
-| temperature coefficient, box, 0 to 70 C (tc) | at most 200 ppm/C; 100 at tt (stretch) | 24.2 ppm/C | 14.9 ppm/C | 25.8 ppm/C |
-| spread, sigma/mean, 100 samples at tt (spread) | at most 1.667 % | 0.71 % | | |
-| start-up, 100 us ramp to 1.1 / 1.8 V (startup) | at most 5000 us | 2075 / 2178 us | 2497 / 2562 us | 1655 / 1801 us |
-| start-up, 30 samples at ss (startup_mc, own row) | at most 5000 us, every sample | | 3033 us (slowest) | |
-| start-up, 10 ms ramp (startup_slow, own row) | at most 15000 us from the ramp's start | | 11032 us | 11153 us |
-| supply edges, 0.7 V and 0.1 V in 1 us (step_recovery, own row) | back within 1 % by 1000 us | 103 us | 123 us | 90 us |
-| largest deviation on a 0.7 V / 0.1 V edge (line_step) | reported | 6.8 / 1.4 mV | 6.7 / 1.4 mV | 6.9 / 1.3 mV |
+| Vref at VOUT (vref_typ at tt; vref) | 0.29 to 0.31 V at tt; 0.285 to 0.315 V | 0.3010 V | 0.2946 V | 0.3076 V |
+| supply current (idd) | at most 60 nA at tt | 28.97 nA | 22.50 nA | 40.22 nA |
+| Vref change, VDD 1.1 to 1.8 V (line) | at most 2000 uV | 55.0 uV | 101.7 uV | 50.8 uV |
+| rejection at 100 Hz, 1.1 V (psrr) | at least 35 dB; 50 dB at tt (stretch) | 63.4 dB | 61.1 dB | 65.3 dB |
+| temperature coefficient, box, 0 to 70 C (tc) | at most 200 ppm/C; 100 at tt (stretch) | 24.6 ppm/C | 15.1 ppm/C | 26.2 ppm/C |
+| spread, sigma/mean, 100 samples at tt (spread) | at most 1.667 % | 0.62 % | | |
+| start-up, 100 us ramp to 1.1 / 1.8 V (startup) | at most 5000 us | 2391 / 2403 us | 2898 / 2834 us | 1936 / 1988 us |
+| start-up, 30 samples at ss (startup_mc, own row) | at most 5000 us, every sample | | 3698 us (slowest) | |
+| start-up, 10 ms ramp (startup_slow, own row) | at most 15000 us from the ramp's start | | 9965 us | 6768 us |
+| supply edges, 0.7 V and 0.1 V in 1 us (step_recovery, own row) | back within 1 % by 1000 us | 117 us | 139 us | 181 us |
+| largest deviation on a 0.7 V edge, up / down (line_step) | reported | 10.6 / 8.4 mV | 10.2 / 8.3 mV | 11.3 / 8.3 mV |
 | follower phase margin, 1.1 / 1.8 V (pm_buf) | at least 55 deg | 72.4 / 72.5 deg | 73.2 / 73.3 deg | 71.3 / 71.5 deg |
-| pre-regulator phase margin, 1.1 / 1.8 V (pm_preg) | at least 45 deg | 71.3 / 70.2 deg | 73.3 / 72.2 deg | 69.9 / 69.1 deg |
+| pre-regulator phase margin, 1.1 / 1.8 V (pm_preg) | at least 45 deg | 60.9 / 60.0 deg | 62.5 / 61.4 deg | 60.3 / 59.6 deg |
 | VREG (op) | reported | 0.852 V | 0.918 V | 0.778 V |
-| VREG over its highest stack (vreg_margin, own row; _mc on 30 samples) | at least 0.15 V | 0.226 V | 0.270 V; least 0.258 V | 0.167 V; least 0.155 V |
-| VDD pin over VREG (dropout_margin, own row; _mc on 30 samples) | at least 0.15 V | 0.348 V | 0.182 V; least 0.152 V | 1.022 V; least 0.993 V |
-| start-up currents once started, generator / pre-regulator (own rows) | at most 100 pA each | 0.55 / 0.04 pA | 0.43 / 0.002 pA | 1.54 / 1.04 pA |
-| generator current spread, 100 samples at tt (igen_spread, own row) | at most 10 % | 8.1 % | | |
-| least VDS - vdsat of the saturated devices (sat_margin, own row; _mc on 30 samples) | at least 2 VT | 4.11 VT | 4.44 VT; least 4.21 VT | 3.37 VT; least 2.91 VT |
+| VREG over its highest stack (vreg_margin, own row; _mc on 30 samples) | at least 0.15 V | 0.226 V | 0.270 V; least 0.261 V | 0.167 V; least 0.157 V |
+| VDD pin over VREG (dropout_margin, own row; _mc on 30 samples) | at least 0.15 V | 0.348 V | 0.182 V; least 0.164 V | 1.022 V; least 1.005 V |
+| start-up currents once started, each start-up's ground, generator / pre-regulator (own rows) | at most 100 pA each | 3.5 / 3.3 pA | 3.1 / 2.8 pA | 7.0 / 6.5 pA |
+| generator current spread, 100 samples at tt (igen_spread, own row) | at most 10 % | 9.0 % | | |
+| least VDS - vdsat of the saturated devices (sat_margin, own row; _mc on 30 samples) | at least 2 VT | 4.11 VT | 4.44 VT; least 4.32 VT | 3.36 VT; least 3.01 VT |
 | Mb2's VDS over 4 VT + 20 mV (mb2_vds, own row) | at least 0 mV | 30.9 mV | 37.7 mV | 18.3 mV |
-| area of the drawn blocks, core / generator / its start-up (make layout) | reported | 2909 / 7277 / 655 um2 | | |
-| model against transistors, largest Vref difference over the grid (model) | at most 1000 uV | 21.5 uV | 22.6 uV | 36.2 uV |
-| model's ln I term against the transistors, core current +10 % (model_lni, own row) | within 10 % | 0.30 % (circuit 1223, model 1227 uV) | 0.23 % (1109, 1112 uV) | 0.71 % (1416, 1406 uV) |
+| model against transistors, largest Vref difference over the grid (model) | at most 1000 uV | 20.4 uV | 21.9 uV | 34.6 uV |
+| model's ln I term against the transistors, core current +10 % (model_lni, own row) | within 10 % | 0.22 % (circuit 1224, model 1227 uV) | 0.22 % (1109, 1111 uV) | 0.72 % (1416, 1406 uV) |
+| supply current with PD = 1 (idd_pd_tt at tt; idd_pd, own rows) | at most 100 pA at tt; 2000 pA | 28.4 pA | 21.2 pA | 572 pA |
+| VOUT from 1 ms after PD rises (pd_vout, own row) | at most 10 mV | 0.12 uV | 0.08 uV | 1.6 uV |
+| VREG under 1 % after PD rises (pd) | reported | 1.05 us | 1.57 us | 0.47 us |
+| wake-up after PD falls, slowest of four cases, 1.1 / 1.8 V (wake, own row) | at most 5000 us | 3207 / 3168 us | 3646 / 3510 us | 2799 / 2773 us |
+| the same, 30 samples at ss, 1.1 / 1.8 V (wake_mc, own row) | at most 5000 us, every sample | | 4428 / 4317 us (slowest) | |
+| PD toggled five times, from the last fall (pd_toggle, own row) | at most 5000 us | 2472 us | 2906 us | 2146 us |
+| VOUT through a supply ramp and 0.7 V steps with PD = 1 (pd_supply, own row) | at most 10 mV | 0.17 mV | 0.19 mV | 0.41 mV |
+| supply current 1 ms after each of them (pd_supply_idd, own row) | at most 2000 pA | 41.7 pA | 37.0 pA | 572 pA |
+| brown-out, 0.5 V for 1 ms (brownout, own row) | back within 1 % by 5000 us | 880 us | 828 us | 2149 us |
+| PD at VDDD 1.6 V under VDD 1.8 V: current / wake-up (idd_pd_vddd_low, wake_vddd_low, own rows) | 2000 pA / 5000 us | 42.0 pA / 2562 us | 35.4 pA / 2963 us | 571 pA / 2143 us |
+| PD at VDDD 1.95 V over VDD 1.1 V: current / wake-up (idd_pd_vddd_high, wake_vddd_high, own rows) | 2000 pA / 5000 us | 26.5 pA / 2436 us | 21.8 pA / 2888 us | 539 pA / 2014 us |
+| VDDD removed while PD = 1, PD falling over 100 us (wake_vddd_off, own row) | at most 5000 us | 2536 us | 2966 us | 2207 us |
+| area of the drawn blocks, core / generator / its start-up (make layout) | reported | 2909 / 7277 / 595 um2 | | |
 
 Spread is sigma over mean of 100 fixed-seed mismatch samples of the op bench at tt, the
-follower's offset included (3 sigma is 2.13 % of the mean, and every sample started, by
-`scripts/mismatch_summary.py` on that run). The generator's current is read at its six unit
-sinks on VBN. The VREG margins under mismatch are thin: the worst of 30 samples keeps 2 to
-5 mV, and the design notes give the three attempts behind them. The figures not yet met, and
-the parts not yet built, are in `signoff/pending`, which `make test` prints. The four
-crossings of the ranges are in the design notes (`make crossings`, not run in CI).
+follower's offset included. The generator's current is read at its six unit sinks on VBN. A
+VDD ramp with VDDD at 0 is the start-up bench itself: PD sits at 0 V there, which is what an
+unpowered driver leaves, and a keeper in bv_in holds PD low if the pin floats. The wake-up is
+counted from the start of PD's fall, so the 1 ms edge counts whole. The pre-regulator's phase
+margin is about 10 degrees lower than version 1's because of the generator's boost capacitor
+(design notes, "A brown-out: four attempts"); it keeps 14.6 degrees over its limit. The figures not yet met, and the parts not
+yet built, are in `signoff/pending`, which `make test` prints. The four crossings of the ranges
+are in the design notes (`make crossings`, not run in CI).
 
 The datasheet, `doc/datasheet.md`, has the electrical characteristics (min, typical and max over
-tt, ss and ff), the output noise from `.noise`, the supply current by block, the model's
-agreement, and the curves; its figures come from the runs of `make datasheet`, which it names.
+tt, ss and ff, and Vref with 3 sigma of mismatch at each), the power-down figures, the output
+noise from `.noise`, the supply current by block, the model's agreement, and the curves; its
+figures come from the runs of `make datasheet`, which it names.
 
 ## Layout
 

@@ -198,10 +198,10 @@ tt, ss and ff (run model).
 
 | figure | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| Largest Vref difference, model against transistors (row model: at most 1000 uV) | 20 points: 1.1, 1.35, 1.6, 1.8 V at 0, 15, 35, 55, 70 C | 21.9 (ss) | 99.3 | 99.3 (tt) | uV |
+| Largest Vref difference, model against transistors (row model: at most 1000 uV) | 20 points: 1.1, 1.35, 1.6, 1.8 V at 0, 15, 35, 55, 70 C | 20.4 (tt) | 20.4 | 34.6 (ff) | uV |
 | Vref change for 10 % more core current, transistors | corner's VDD and temperature | 1109 (ss) | 1224 | 1416 (ff) | uV |
 | The same, the model's ln I term | corner's VDD and temperature | 1111 (ss) | 1227 | 1406 (ff) | uV |
-| Largest supply-current difference, model against transistors | the same 20 points | 0.38 (ss) | 5.06 | 5.06 (tt) | % |
+| Largest supply-current difference, model against transistors | the same 20 points | 0.35 (tt) | 0.35 | 0.44 (ff) | % |
 | Start level of the model (V_START) | lowest VDD holding Vref within 1 %, DC sweep | 0.690 (ff) | 0.710 | 1.095 (ss) | V |
 | Start-up time of the model (T_START) | from V_START on the 100 us ramp to within 1 % | 1950 (ff) | 2324 | 2799 (ss) | us |
 

@@ -135,6 +135,15 @@ millivolts), so the step is untouched. A capacitor of 1 pF gave 5886 us at ss an
 (bench runs brownout at ss in a copy of the run's folder, not kept). The extracted figures are
 in the README.
 
+The boost costs phase margin in the pre-regulator's loop. Through it VREG's AC reaches VR, and
+with it the generator's current and the bias sink I_b, the second path through Ms and Mp that
+"Nested positive loop in the open-loop netlist" describes. With the two units taken out of the
+schematic generator, pm_preg at ff reads 67.2 and 68.0 degrees at 1.8 and 1.1 V, against 56.2
+and 56.8 with them (bench runs pm_preg at ff, schematic netlists, in a copy of the project); on
+the extracted generator it is 59.6 to 62.5 degrees over the corners (the README's run), which
+meets the row's 45 degrees and misses the plan's design target of 60 degrees by 0.4 degrees at
+ff 1.8 V.
+
 ### Power-down benches: first cuts
 - The wake-up windows were 10 ms at first. At ss the wake-up overshoots and VOUT creeps back
   over about 8 ms, so the start-up bench's rule (the last 5 ms flat within 0.2 %) refused the
@@ -181,7 +190,12 @@ EN, both start-ups' C) to chance. With nodesets for them in benches/nodeset.inc 
 the started solution again: 0.301364 V at 1.35 V and 0 C against 0.301275 V before (the grid deck
 of that sign-off run, run again with each nodeset file and signoff's own ngspice start-up file).
 ngspice runs under signoff with `set ngbehavior=hsa` from a start-up file of its own, so a deck
-run by hand must be given the same file (SPICE_USERINIT_DIR) to behave the same way.
+run by hand must be given the same file (SPICE_USERINIT_DIR) to behave the same way. The next
+sign-off run showed the same second solution at 15 C from 1.35 V up (66.9 uV; bench op there
+reads 0.30115 V, the model's value). It is reached by continuation from the grid's point before,
+so the grid now starts every point afresh from the nodesets (`reset` before each operating
+point): the whole grid then agrees with the started circuit (0.301142 V at 15 C and 1.35 V, the
+grid deck of that run with the change, run with signoff's start-up file).
 
 ### The datasheet's runs judged rows outside their corners
 `signoff sim` judges every row of a bench at the corners and samples of its command line, in
@@ -476,122 +490,134 @@ whose transistor figures equal the sign-off run's).
 
 The shortest bench of each block ran once outside CI at the crossings of the specification's
 ranges, with `make crossings` (`signoff sim crossings/baivolt_crossings.toml op sat pm_preg pm_buf
-startup line_step --corner ss_cold_low,ff_hot_low,ss_hot_high,ff_cold_high --samples 0`),
-extracted core. Every row held; none needed a mend or a row of its own. The phase margins and
-start-up times are the worse of 1.1 and 1.8 V.
+startup line_step pd --corner ss_cold_low,ff_hot_low,ss_hot_high,ff_cold_high --samples 0`),
+extracted core, PD at the crossing's own VDDD (1.6 V with ss, 1.95 V with ff). Every row held;
+none needed a mend or a row of its own. signoff sim also judged idd_pd_tt, a row of tt alone, at
+the crossings, where it reads 539 pA at ff 70 C against its 100 pA: that is the row idd_pd's case
+(2000 pA), which holds. The phase margins and start-up times are the worse of 1.1 and 1.8 V;
+the power-down figures are from the crossing's own supply.
 
-| crossing | Vref (V) | vreg margin (V) | dropout margin (V) | least sat margin (VT) | Mb2 VDS margin (mV) | pm_preg (deg) | pm_buf (deg) | start-up (us) | step recovery (us) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, 0 C, 1.1 V, passives low | 0.2946 | 0.270 | 0.182 | 4.44 | 37.7 | 68.4 | 72.2 | 2520 | 128 |
-| ff, 70 C, 1.1 V, passives high | 0.3076 | 0.167 | 0.322 | 3.36 | 18.3 | 72.8 | 72.4 | 1827 | 87 |
-| ss, 70 C, 1.8 V, passives high | 0.2945 | 0.193 | 0.954 | 3.35 | 10.9 | 72.8 | 72.5 | 2602 | 115 |
-| ff, 0 C, 1.8 V, passives low | 0.3080 | 0.242 | 0.956 | 4.76 | 45.1 | 67.2 | 72.0 | 1830 | 94 |
+| crossing | Vref (V) | vreg margin (V) | dropout margin (V) | least sat margin (VT) | Mb2 VDS margin (mV) | pm_preg (deg) | pm_buf (deg) | start-up (us) | step recovery (us) | PD current (pA) | wake-up (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 0 C, 1.1 V, passives low | 0.2946 | 0.270 | 0.182 | 4.44 | 37.7 | 58.9 | 72.2 | 2783 | 144 | 21.5 | 2783 |
+| ff, 70 C, 1.1 V, passives high | 0.3076 | 0.167 | 0.323 | 3.35 | 18.3 | 62.0 | 72.5 | 2024 | 95 | 539 | 2075 |
+| ss, 70 C, 1.8 V, passives high | 0.2944 | 0.193 | 0.954 | 3.35 | 10.9 | 62.2 | 72.5 | 2830 | 129 | 50.3 | 3098 |
+| ff, 0 C, 1.8 V, passives low | 0.3080 | 0.242 | 0.956 | 4.76 | 45.0 | 57.9 | 72.0 | 2030 | 106 | 44.8 | 2123 |
 
-The thinnest figure is Mb2's drain-source margin at ss, 70 C (10.9 mV over 4 VT + 20 mV): the
-slow core runs its cells lower while VT is at its highest.
+The thinnest figure is still Mb2's drain-source margin at ss, 70 C (10.9 mV over 4 VT + 20 mV):
+the slow core runs its cells lower while VT is at its highest. The pre-regulator's phase margin
+is lowest cold at high supply (57.9 degrees), with the generator's boost.
 
 ## Mismatch at the corners
 
-30 fixed-seed samples at ss and at ff, extracted core, from the clean-clone run
+30 fixed-seed samples at ss and at ff, extracted core, from the run
 `signoff run signoff/baivolt.toml` whose table is in the README (the sign-off's own seeds; the
 same samples as `signoff sim ... --samples 30 --seed 0`). Each is a project row of CI.
 
 | row | ss | ff |
 |---|---|---|
-| vreg_margin_mc (least, at least 0.15 V) | 0.2575 V | 0.1548 V |
-| dropout_margin_mc (least, at least 0.15 V) | 0.1520 V | 0.9928 V |
-| sat_margin_mc (least, at least 2 VT) | 4.21 VT | 2.91 VT |
-| startup_mc (slowest, at most 5000 us) | 3033 us | not run |
+| vreg_margin_mc (least, at least 0.15 V) | 0.2609 V | 0.1574 V |
+| dropout_margin_mc (least, at least 0.15 V) | 0.1642 V | 1.0050 V |
+| sat_margin_mc (least, at least 2 VT) | 4.32 VT | 3.01 VT |
+| startup_mc (slowest, at most 5000 us) | 3698 us | not run |
+| wake_mc at 1.1 / 1.8 V (slowest, at most 5000 us) | 4428 / 4317 us | not run |
 
-Every sample started. The start-up under mismatch runs at ss only, where the start-ups are
-weakest.
+Every sample started and woke. The start-up and the wake-up under mismatch run at ss only, where
+the start-ups are weakest. The seven power-down and boost devices shift every later device's
+draw, so these are other samples than version 1's: the least dropout margin at ss moved from
+0.152 to 0.164 V with no change to the pre-regulator, which shows how much a set of 30 samples
+moves such a figure. The generator's spread (row igen_spread) reads 9.0 % over 100 samples at tt,
+against 8.1 % in version 1. A sigma estimated from 100 samples carries about 7 % of itself as its
+own one-sigma error (0.6 % here), so the change is within two of those; the generator itself
+changed only by its boost capacitor, which bears on no DC figure.
 
 ## Saturation listing
 
-VDS minus vdsat of every device meant saturated, from the started operating point of the whole
-circuit (bench sat, extracted core). In a series stack only the drain-end unit is listed. The
-start-up devices, Mr (triode by design) and the stack units below the drain end are not listed.
-The drawn blocks' devices carry Magic's numbers, with the nets at their drain and source in
-brackets; the core's dummies are left out.
+VDS minus vdsat of every device meant saturated, at the end of a started 15 ms transient of the
+whole circuit (bench sat, extracted core). In a series stack only the drain-end unit is listed.
+The start-up and power-down devices, Mr (triode by design) and the stack units below the drain
+end are not listed. The drawn blocks' devices carry Magic's numbers, with the nets at their
+drain and source in brackets; the core's dummies are left out.
 
 The run is `signoff sim signoff/baivolt.toml sat --corner ss,ff --samples 0`, the bench that `make
 saturation` runs: ss is 0 C at 1.1 V, ff is 70 C at 1.8 V. The table was printed by
 `scripts/sat_table.py` from the two sat_listing.txt files of that run. The margin is (VDS -
-vdsat)/VT, and the rule is at least 2 VT. The least is 3.37 VT, for the mirror output that feeds the
-diode stack Mrd (xigen.x30 and x68, on VR) at ff, where VREG is lowest, followed by the PMOS diode
-of the mirror (3.47 VT, on VBP) and Mb1 (3.54 VT, on V1).
+vdsat)/VT, and the rule is at least 2 VT. The least is 3.36 VT, for the mirror outputs that feed
+the diode stack Mrd (xigen.x31 and x69, on VR) at ff, where VREG is lowest, followed by the PMOS
+diode of the mirror (3.47 VT, on VBP) and Mb1 (3.54 VT, on V1). At ss the least is 4.44 VT, the
+pre-regulator's sinks.
 
 | device | ss VDS (V) | ss vdsat (V) | ss margin (VT = 23.54 mV) | ff VDS (V) | ff vdsat (V) | ff margin (VT = 29.57 mV) |
 |---|---|---|---|---|---|---|
-| xbuf.xm1a | 0.3904 | 0.0332 | 15.17 | 0.2032 | 0.0439 | 5.39 |
-| xbuf.xm2a | 0.4398 | 0.0332 | 17.28 | 0.1579 | 0.0440 | 3.85 |
-| xbuf.xm3a | 0.2941 | 0.0335 | 11.07 | 0.2014 | 0.0423 | 5.38 |
-| xbuf.xm4a | 0.2448 | 0.0335 | 8.98 | 0.2468 | 0.0423 | 6.92 |
-| xbuf.xmb1 | 0.5544 | 0.0378 | 21.95 | 1.5318 | 0.0486 | 50.16 |
-| xbuf.xmb2 | 0.5544 | 0.0378 | 21.95 | 1.5318 | 0.0486 | 50.16 |
-| xbuf.xmpd | 0.5456 | 0.0542 | 20.88 | 0.2682 | 0.0832 | 6.25 |
-| xbuf.xmt1 | 0.2972 | 0.0542 | 10.33 | 1.2534 | 0.0832 | 39.57 |
-| xbuf.xmt2 | 0.2972 | 0.0542 | 10.33 | 1.2534 | 0.0832 | 39.57 |
-| xbuf.xmt3 | 0.2972 | 0.0542 | 10.33 | 1.2534 | 0.0832 | 39.57 |
-| xbuf.xmt4 | 0.2972 | 0.0542 | 10.33 | 1.2534 | 0.0832 | 39.57 |
-| xcore.x0[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2227 | 0.0421 | 6.11 |
+| xbuf.xm1a | 0.3904 | 0.0332 | 15.18 | 0.2031 | 0.0439 | 5.39 |
+| xbuf.xm2a | 0.4399 | 0.0332 | 17.28 | 0.1578 | 0.0439 | 3.85 |
+| xbuf.xm3a | 0.2941 | 0.0335 | 11.07 | 0.2013 | 0.0423 | 5.38 |
+| xbuf.xm4a | 0.2448 | 0.0335 | 8.98 | 0.2467 | 0.0423 | 6.91 |
+| xbuf.xmb1 | 0.5544 | 0.0378 | 21.95 | 1.5320 | 0.0486 | 50.16 |
+| xbuf.xmb2 | 0.5544 | 0.0378 | 21.95 | 1.5320 | 0.0486 | 50.16 |
+| xbuf.xmpd | 0.5456 | 0.0542 | 20.88 | 0.2680 | 0.0832 | 6.25 |
+| xbuf.xmt1 | 0.2972 | 0.0542 | 10.32 | 1.2535 | 0.0832 | 39.58 |
+| xbuf.xmt2 | 0.2972 | 0.0542 | 10.32 | 1.2535 | 0.0832 | 39.58 |
+| xbuf.xmt3 | 0.2972 | 0.0542 | 10.32 | 1.2535 | 0.0832 | 39.58 |
+| xbuf.xmt4 | 0.2972 | 0.0542 | 10.32 | 1.2535 | 0.0832 | 39.58 |
+| xcore.x0[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.11 |
 | xcore.x10[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
-| xcore.x11[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2227 | 0.0421 | 6.11 |
-| xcore.x12[v1/ic1] | 0.3227 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
+| xcore.x11[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.11 |
+| xcore.x12[v1/ic1] | 0.3228 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
 | xcore.x13[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
-| xcore.x15[v1] | 0.1427 | 0.0366 | 4.51 | 0.1513 | 0.0466 | 3.54 |
-| xcore.x16[v1/ic1] | 0.3227 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
+| xcore.x15[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
+| xcore.x16[v1/ic1] | 0.3228 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
 | xcore.x18[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
 | xcore.x1[v1/vref] | 0.1518 | 0.0365 | 4.90 | 0.1565 | 0.0461 | 3.73 |
-| xcore.x22[v1] | 0.1427 | 0.0366 | 4.51 | 0.1513 | 0.0466 | 3.54 |
-| xcore.x23[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2227 | 0.0421 | 6.11 |
-| xcore.x24[v1] | 0.1427 | 0.0366 | 4.51 | 0.1513 | 0.0466 | 3.54 |
-| xcore.x4[v1/ic1] | 0.3227 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
-| xcore.x7[v1/ic1] | 0.3227 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
-| xcore.x8[v1] | 0.1427 | 0.0366 | 4.51 | 0.1513 | 0.0466 | 3.54 |
-| xcore.x9[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2227 | 0.0421 | 6.11 |
-| xigen.x0[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x104[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x10[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x115[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x121[ic1] | 0.4310 | 0.0328 | 16.92 | 0.3789 | 0.0435 | 11.34 |
-| xigen.x122[ic1] | 0.4310 | 0.0328 | 16.92 | 0.3789 | 0.0435 | 11.34 |
-| xigen.x12[vbn] | 0.4684 | 0.0366 | 18.34 | 0.3787 | 0.0467 | 11.23 |
-| xigen.x134[vbn] | 0.4095 | 0.0328 | 16.00 | 0.3522 | 0.0435 | 10.44 |
-| xigen.x136[vbp] | 0.4368 | 0.0328 | 17.16 | 0.1462 | 0.0436 | 3.47 |
-| xigen.x139[vr/xmd1_m1] | 0.4693 | 0.0415 | 18.18 | 0.3880 | 0.0542 | 11.29 |
-| xigen.x15[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x19[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x24[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x29[vbn] | 0.4684 | 0.0366 | 18.34 | 0.3787 | 0.0467 | 11.23 |
-| xigen.x30[vr] | 0.2489 | 0.0329 | 9.18 | 0.1432 | 0.0436 | 3.37 |
-| xigen.x36[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x37[ic2] | 0.2797 | 0.0328 | 10.49 | 0.2229 | 0.0435 | 6.07 |
-| xigen.x38[vbp] | 0.4368 | 0.0328 | 17.16 | 0.1462 | 0.0436 | 3.47 |
-| xigen.x43[vbn] | 0.4095 | 0.0328 | 16.00 | 0.3522 | 0.0435 | 10.44 |
-| xigen.x53[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x61[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x62[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x68[vr] | 0.2489 | 0.0329 | 9.18 | 0.1432 | 0.0436 | 3.37 |
-| xigen.x72[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x80[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x85[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x93[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xigen.x94[ic2] | 0.2797 | 0.0328 | 10.49 | 0.2229 | 0.0435 | 6.07 |
-| xigen.x9[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5077 | 0.0447 | 15.66 |
-| xpreg.xmc | 0.4975 | 0.0373 | 19.55 | 1.4680 | 0.0473 | 48.05 |
+| xcore.x22[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
+| xcore.x23[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.11 |
+| xcore.x24[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
+| xcore.x4[v1/ic1] | 0.3228 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
+| xcore.x7[v1/ic1] | 0.3228 | 0.0331 | 12.31 | 0.2230 | 0.0421 | 6.12 |
+| xcore.x8[v1] | 0.1427 | 0.0366 | 4.51 | 0.1512 | 0.0466 | 3.54 |
+| xcore.x9[vref/ic2] | 0.3225 | 0.0331 | 12.30 | 0.2226 | 0.0421 | 6.11 |
+| xigen.x0[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x106[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x10[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x117[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x123[ic1] | 0.4310 | 0.0328 | 16.92 | 0.3786 | 0.0435 | 11.33 |
+| xigen.x124[ic1] | 0.4310 | 0.0328 | 16.92 | 0.3786 | 0.0435 | 11.33 |
+| xigen.x12[vbn] | 0.4684 | 0.0366 | 18.34 | 0.3786 | 0.0467 | 11.22 |
+| xigen.x136[vbn] | 0.4095 | 0.0328 | 16.00 | 0.3519 | 0.0435 | 10.43 |
+| xigen.x138[vbp] | 0.4369 | 0.0328 | 17.16 | 0.1462 | 0.0436 | 3.47 |
+| xigen.x141[vr/xmd1_m1] | 0.4694 | 0.0415 | 18.18 | 0.3879 | 0.0542 | 11.29 |
+| xigen.x15[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x19[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x24[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x29[vbn] | 0.4684 | 0.0366 | 18.34 | 0.3786 | 0.0467 | 11.22 |
+| xigen.x31[vr] | 0.2488 | 0.0329 | 9.17 | 0.1430 | 0.0436 | 3.36 |
+| xigen.x37[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x38[ic2] | 0.2797 | 0.0328 | 10.49 | 0.2227 | 0.0435 | 6.06 |
+| xigen.x39[vbp] | 0.4369 | 0.0328 | 17.16 | 0.1462 | 0.0436 | 3.47 |
+| xigen.x44[vbn] | 0.4095 | 0.0328 | 16.00 | 0.3519 | 0.0435 | 10.43 |
+| xigen.x54[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x62[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x63[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x69[vr] | 0.2488 | 0.0329 | 9.17 | 0.1430 | 0.0436 | 3.36 |
+| xigen.x70[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x81[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x87[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x95[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xigen.x96[ic2] | 0.2797 | 0.0328 | 10.49 | 0.2227 | 0.0435 | 6.06 |
+| xigen.x9[vbp] | 0.3801 | 0.0355 | 14.64 | 0.5074 | 0.0447 | 15.65 |
+| xpreg.xmc | 0.4974 | 0.0373 | 19.55 | 1.4681 | 0.0473 | 48.05 |
 | xpreg.xmd | 0.4603 | 0.0383 | 17.93 | 0.1587 | 0.0520 | 3.61 |
-| xpreg.xmdd | 0.3389 | 0.0340 | 12.95 | 0.2556 | 0.0436 | 7.17 |
-| xpreg.xme1 | 0.2031 | 0.0504 | 6.49 | 1.2407 | 0.0645 | 39.77 |
+| xpreg.xmdd | 0.3390 | 0.0340 | 12.96 | 0.2555 | 0.0435 | 7.17 |
+| xpreg.xme1 | 0.2030 | 0.0504 | 6.48 | 1.2410 | 0.0645 | 39.79 |
 | xpreg.xmi | 0.4603 | 0.0348 | 18.08 | 0.1587 | 0.0482 | 3.74 |
-| xpreg.xmp1 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
-| xpreg.xmp2 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
-| xpreg.xmp3 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
-| xpreg.xmp4 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
-| xpreg.xmp5 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
-| xpreg.xmp6 | 0.1823 | 0.0383 | 6.12 | 1.0219 | 0.0520 | 32.80 |
+| xpreg.xmp1 | 0.1822 | 0.0383 | 6.11 | 1.0223 | 0.0520 | 32.81 |
+| xpreg.xmp2 | 0.1822 | 0.0383 | 6.11 | 1.0223 | 0.0520 | 32.81 |
+| xpreg.xmp3 | 0.1822 | 0.0383 | 6.11 | 1.0223 | 0.0520 | 32.81 |
+| xpreg.xmp4 | 0.1822 | 0.0383 | 6.11 | 1.0223 | 0.0520 | 32.81 |
+| xpreg.xmp5 | 0.1822 | 0.0383 | 6.11 | 1.0223 | 0.0520 | 32.81 |
+| xpreg.xmp6 | 0.1822 | 0.0383 | 6.11 | 1.0223 | 0.0520 | 32.81 |
 | xpreg.xms1 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
 | xpreg.xms2 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
 | xpreg.xms3 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
 | xpreg.xms4 | 0.1422 | 0.0378 | 4.44 | 0.1732 | 0.0486 | 4.21 |
-| xpreg.xmx | 0.4719 | 0.0348 | 18.57 | 0.1899 | 0.0482 | 4.79 |
+| xpreg.xmx | 0.4720 | 0.0348 | 18.57 | 0.1897 | 0.0482 | 4.79 |
