@@ -43,8 +43,9 @@ so it holds a large margin; the design notes give the mechanism ("Power-down").
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/baivolt.toml` on the present netlists,
-the run that `make test` makes (CI's command, `bash .ci/run`), at the corner named. The
+Every figure below is from the run `signoff run signoff/baivolt.toml` that `make test` made on a
+clean clone of the present netlists (CI's command, `bash .ci/run`, 28 minutes in all on 8 cores),
+at the corner named. The
 netlists are the extracted layouts of bv_igen, bv_su_igen and bv_core (capacitance only) and the
 schematics of bv_preg, bv_su_preg, bv_buf and bv_in (junction areas, estimated wire loads);
 signoff's own table calls such a mix "schematic". That run ends in SIGNOFF OPEN: every row of the

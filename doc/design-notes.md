@@ -5,7 +5,9 @@ figure names the run that gave it. Runs marked "bench run" were single benches r
 `signoff sim signoff/baivolt.toml BENCH --corner C` on the netlist of that time; their folders
 were not kept. Until the core was drawn every bench ran on the schematic. Since then bv_igen,
 bv_su_igen and bv_core are simulated from their extracted layouts (capacitance only) and the
-other three blocks from their schematics; such runs are marked "extracted core". Figures of the
+other blocks (four, with version 2's bv_in) from their schematics; such runs are marked
+"extracted core". Runs marked "schematic netlists" were made with `--schematic`, every block
+from its schematic, while a drawn block was being changed. Figures of the
 present netlist that name no other run are from the run `signoff run signoff/baivolt.toml`
 whose table is in the README. The last sections hold the crossings, the mismatch runs at the
 corners and the saturation listing of the present netlist.
