@@ -10,7 +10,7 @@ XMn2 PDV NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 XMp2 PDV NB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * EN, one stage after PDV: the clamps let go before EN's edge reaches the coupling capacitors
 XMn3 EN PDV VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives 0.4 pF of coupling capacitors and two PMOS gates
-XMp3 EN PDV VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.74 ps=3.74 $ EN's rise, the start-ups' kick edge: about 10 ns into 0.4 pF
+XMp3 EN PDV VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.74 ps=3.74 $ EN's rise is the start-ups' kick edge, fast against any edge of PD
 * keeper: PD reads 0 while its driver is unpowered; off once PD is up (EN low)
 XMkp PD EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L 8: weak against the driver
 * wire loads
