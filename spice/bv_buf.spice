@@ -55,7 +55,7 @@ XM4H N4G G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58
 
 * power-down: tail off, VOUT held at VSS
 XMpo PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PB to VDD while EN is low
-XMvo VOUT PDV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 5 pF to VSS in well under 1 us; off it leaks picoamps from VOUT
+XMvo VOUT PDV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ VOUT under 2 uV 1 ms after PD rises; off it leaks picoamps from VOUT
 * wire loads
 CWPB PB VSS 5f $ wire load estimate: bias gate line to 4 tail units
 CWT T VSS 10f $ wire load estimate: tail to the two pair stacks and their wells

@@ -33,7 +33,7 @@ XMdd N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=20 ad=1.856 as=1.856 pd=1
 XMoff G EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ G to VDD while EN is low; regular Vth: femtoamps into G once running
 XMdis VREG PDV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ VREG under 1 % in 1.6 us at ss 0 C; off it leaks picoamps, far under a unit of I_b
 * rail decoupling, four MIM units (6 pF)
-XCreg1 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ dominant pole, UGF 7 kHz; floor 5 pF
+XCreg1 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ dominant pole, unity gain at 3 to 5 kHz over the corners; floor 5 pF
 XCreg2 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 $ units of at most 30 um a side
 XCreg3 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCreg4 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5

@@ -38,7 +38,7 @@ PD (VDDD) ─► bv_in, on VDD: PDV (PD on VDD's levels) and EN (its inverse) to
 
 PD must stay high for at least 100 us, the minimum PD time, once raised; the control block in the
 digital domain enforces it. The reference is back within 1 % of its value at most 5 ms after PD
-falls (row wake). The minimum is set by VREG's discharge at ss 0 C, which takes about 1.5 us,
+falls (row wake). The minimum is set by VREG's discharge at ss 0 C, which takes 1.57 us,
 so it holds a large margin; the design notes give the mechanism ("Power-down").
 
 ## Results

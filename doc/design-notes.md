@@ -24,8 +24,8 @@ corners and the saturation listing of the present netlist.
   deep n-well around them.
 - **The pre-regulator's mirror ratio k is 6, not about 3.** With k = 3 the rejection at ss 1.1 V
   was 38 dB in a block bench of bv_preg with stand-in loads (not kept), too close to the 35 dB
-  limit. At k = 6 the phase margin is still 74 to 77 degrees (row pm_preg), because Md and Mx
-  keep small gates.
+  limit. At k = 6 the phase margin was still 74 to 77 degrees (row pm_preg, version 1's first
+  cut), because Md and Mx keep small gates.
 - **Me's body is on its source**, which needs a deep n-well as well. With its body on VSS, VREG
   spread over corners beyond the window the core and generator can use.
 - **The pre-regulator draws about 10 nA** (block bench of bv_preg, not kept), against 9 nA in the plan's budget; the total at tt is
@@ -47,7 +47,8 @@ corners and the saturation listing of the present netlist.
 - **In bv_preg, Mx and Mi are 72 um2 each (W 6, L 12), Me is eight lvt units of W 0.42, L 20
   in series, and Mdd is 6.4 um wide.** The plan kept Mx's gate under 10 um2 for the X pole and
   had a single wide nfet_01v8 for Me. The mismatch rows needed both changes (below), and pm_preg
-  is still 65 degrees or more at every corner and crossing.
+  stayed at 65 degrees or more at every corner and crossing in version 1; version 2's boost
+  capacitor takes it to 57.9 degrees at the least (below, and the crossings).
 
 - **Power-down adds a seventh leaf, bv_in**, with three inverters on VDD rather than the plan's
   two: PD, then PDV (PD restored on VDD), then EN. EN comes one stage after PDV so that the
@@ -88,8 +89,9 @@ the clamps hold both kick nodes at VSS in any case. Since VREG is discharged, a 
 short PD pulse is a start-up from rest like any other.
 
 The minimum PD time is 100 us. The pd bench prints how long VREG takes to fall under 1 % of its
-level after PD rises (vreg_discharge_us): about 1.5 us at ss 0 C, the slowest corner, so the
-minimum holds a margin of more than 50. The control block holds PD high for at least that time.
+level after PD rises (vreg_discharge_us): 1.57 us at ss 0 C, the slowest of the three corners
+(the README's run), and 1.76 us at the slowest crossing (ss 70 C, 1.1 V, PD from 1.95 V), so
+the minimum holds a margin of more than 50. The control block holds PD high for at least that time.
 
 Every device that power-down adds on VREG is off while the reference runs: XMdis leaks 1.5 pA
 at ff 70 C 1.8 V, against a unit sink of about 1.7 nA there (operating point of the sat bench at
@@ -172,7 +174,6 @@ The patches of the faults su_preg_stuck and su_igen_removed no longer applied on
 start-ups changed (their context lines had moved), and signoff would have counted the faults as
 broken. Both were written again against the present files.
 
-
 ### Operating points of mismatch samples in a kicked state
 The sat bench took its listing from an operating point started from the nodesets. With the
 power-down nets in the circuit, 7 or 8 of the 60 mismatch samples at ss and ff failed ngspice's
@@ -206,7 +207,9 @@ ss and ff and its power-down run judge rows kept to tt (igen_spread on 100 sampl
 at ss and ff, and the first `make datasheet` stopped there (igen_spread read 10.29 % on 30
 samples at ss on the generator before the boost, idd_pd_tt 572 pA at ff). Those two runs now
 accept status 1; `scripts/datasheet.py` lists every row missed in its runs in a table of the
-datasheet and stops on a miss at a row's own corner or on a run that failed.
+datasheet and stops on a miss at a row's own corner or on a run that failed. `make crossings` meets the
+same at the crossings (idd_pd_tt reads 539 pA at ff 70 C, 1.1 V) and accepts status 1 too, with
+the table printed; the crossings' section below records it.
 
 ### Layout: the generator's start-up drawn twice, the boost over the generator
 The start-up was first redrawn for EN and two clamps: the MIM's bottom plate, which was VREG, is
