@@ -6,14 +6,14 @@ rsrc vsrc vsl 10
 lsrc vsl vreg_pin 5n
 cvreg vreg_pin 0 6p
 
-xdut vreg_pin 0 vbn vbp ic1 ic2 bv_igen
+xdut vreg_pin 0 vbn vbp ic1 ic2 vr bv_igen
 
 * the core's inputs: IC1 near 0.45 V, IC2 near 0.6 V; the current is read in these sources
 vic1 ic1 0 0.45
 vic2 ic2 0 0.6
 
 * the loop has a zero-current state: start from the started one (bench op, tt 27 C)
-.nodeset v(vbn)=0.45 v(vbp)=0.524 v(xdut.vr)=0.626 v(xdut.x)=0.068
+.nodeset v(vbn)=0.45 v(vbp)=0.524 v(vr)=0.626 v(xdut.x)=0.068
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ xin vdd_pin gin pd en pdv bv_in
 xpreg vdd_pin gpreg vreg vreg vbn g en pdv bv_preg
 xsup vdd_pin gsup g vbn en pdv bv_su_preg
 * generator, its start-up and the core, on VREG
-xigen vreg gigen vbn vbp ic1 ic2 bv_igen
+xigen vreg gigen vbn vbp ic1 ic2 vr bv_igen
 xsui en gsui vbn vbp pdv bv_su_igen
 xcore ic1 ic2 vref gcore vreg v1 bv_core
 * well junctions of the core's isolated p-wells (capacitance only, no DC current)

@@ -21,14 +21,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * device currents exist in a transient only when saved by name
-save v(vout) v(vdd_pin) v(vreg) v(xdut.vbn) v(xdut.ic2) v(xdut.xsui.kick) v(xdut.xsup.kick) v(xdut.xigen.vr) i(vsup) i(vsu) i(vsp)
+save v(vout) v(vdd_pin) v(vreg) v(xdut.vbn) v(xdut.ic2) v(xdut.xsui.kick) v(xdut.xsup.kick) v(xdut.vr) i(vsup) i(vsu) i(vsp)
 save @m.xdut.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xpreg.xms1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpreg.xms2.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xpreg.xms3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpreg.xms4.msky130_fd_pr__nfet_01v8[id]
 tran 20u 15m 0 20u
 let idd = -i(vsup)
 * the generator's highest stack is the gate of Mr, VR
-let gen_top = v(xdut.xigen.vr)
+let gen_top = v(xdut.vr)
 * the generator's unit current as its six unit sinks on VBN copy it (follower bias, pre-regulator)
 let igen = (@m.xdut.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xpreg.xms1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xpreg.xms2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xpreg.xms3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xpreg.xms4.msky130_fd_pr__nfet_01v8[id]) / 6
 let ibias = (@m.xdut.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]) / 2

@@ -8,8 +8,6 @@ cd build/layout
 set P [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 4 l 20 nf 4 guard 1 viagl 100 viagr 100 botc 0]
 set N [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 20 nf 4 guard 1 viagl 100 viagr 100 botc 0]
 set R [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 0.42 l 20 nf 4 guard 1 viagl 100 viagr 100 botc 0]
-# boost MIM unit: plate 27 um, under the generator's 30 um limit
-set Cb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27 l 27]
 file delete -force bv_igen.mag   ;# start from an empty cell, never from an earlier run's
 load bv_igen
 
@@ -106,18 +104,6 @@ foreach net {A C D E B} {
     R m3 [expr $xl($net)-0.2] [expr $ys-0.17] [expr $xr($net)+0.2] [expr $ys+0.17]
 }
 
-# ---- boost MIMs XCb1 (upper), XCb2: a column over the array's right half, clear of its m3/m4 and
-# 1.2 um under the straps; turned 180: bottom-plate m4 strip left (VREG), top plate toward VR's track
-set xCb 21.0; set yCb1 69.0; set yCb2 40.0
-foreach inst {XCb1 XCb2} y [list $yCb1 $yCb2] {
-    box values 0 0 0 0; getcell $Cb 180 child 0 0 parent ${xCb}um ${y}um; identify $inst
-    V2 $xC $y; R m3 [expr $xC-0.3] [expr $y-0.3] [expr $xC+0.3] [expr $y+0.3]; V3 $xC $y   ;# VR: C track up to m4
-    R m4 [expr $xCb+13.5] [expr $y-0.3] [expr $xC+0.3] [expr $y+0.3]                      ;# m4 onto the top plate
-}
-R m4 [expr $xCb-14.41] [expr $yCb2-13.64] [expr $xCb-13.93] [expr $yCb1+13.64]   ;# VREG: m4 joins the bottom-plate strips
-set yv [expr ($yp(1)+$yp(2))/2]
-V2 0 $yv; R m3 -0.3 [expr $yv-0.3] [expr $xCb-14.0] [expr $yv+0.3]              ;# VREG track (x 0) on m3 to the upper bottom plate
-
 # ports, in the schematic's order
 proc pin {name l x y n} { box values [expr $x-0.1]um [expr $y-0.1]um [expr $x+0.1]um [expr $y+0.1]um; label $name c $l; port $name make $n }
 pin VREG m1 0 $yPt 1
@@ -126,6 +112,7 @@ pin VBN m3 -20 $ystrap(A) 3
 pin VBP m3 -20 $ystrap(B) 4
 pin IC1 m3 -20 $ystrap(D) 5
 pin IC2 m3 -20 $ystrap(E) 6
+pin VR m3 -20 $ystrap(C) 7
 
 select top cell
 puts "BBOX_UM [expr [lindex [box values] 0]*0.005] [expr [lindex [box values] 1]*0.005] [expr [lindex [box values] 2]*0.005] [expr [lindex [box values] 3]*0.005]"

@@ -27,7 +27,7 @@ xsup VDD VSSP G VBN EN PDV bv_su_preg
 * generator, its start-up and the core, on the rail as the pre-regulator senses it (VFB): the
 * generator's current moves with its supply, and I_b with it, so the rail's loads close a second,
 * positive path through Ms and Mp. Opening the rail at VFB opens both paths at once.
-xigen VFB VSS VBN VBP IC1 IC2 bv_igen
+xigen VFB VSS VBN VBP IC1 IC2 VR bv_igen
 xsui EN VSSU VBN VBP PDV bv_su_igen
 xcore IC1 IC2 VREF VSS VFB V1 bv_core
 

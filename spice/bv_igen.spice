@@ -28,7 +28,7 @@ XM3 M2 G M3 B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 
 XM4 M3 G S B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ series unit
 .ends bv_igen_r4
 
-.subckt bv_igen VREG VSS VBN VBP IC1 IC2
+.subckt bv_igen VREG VSS VBN VBP IC1 IC2 VR
 * PMOS 1:1 mirror on VBP, five branches of one unit each
 XMPa VBN VBP VREG bv_igen_pu $ feeds the VBN diode XMN1
 XMPb VBP VBP VREG bv_igen_pu $ the mirror's diode, fed by the pair's upper device XMN2
@@ -74,11 +74,5 @@ XMD10 D9 VR D10 VSS bv_igen_r4 $ Mrd unit 10
 XMD11 D10 VR D11 VSS bv_igen_r4 $ Mrd unit 11
 XMD12 D11 VR D12 VSS bv_igen_r4 $ Mrd unit 12
 XMD13 D12 VR VSS VSS bv_igen_r4 $ Mrd unit 13
-
-* boost of VR from the rail: 2.9 pF against the ~700 um2 of Mr and Mrd gate on VR, so a rail
-* that comes back (start-up, brown-out) lifts VR at once instead of through the loop, whose
-* current recovers from 40 % over about 10 ms; two units of at most 30 um
-XCb1 VR VREG sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ top plate VR, bottom plate on the rail
-XCb2 VR VREG sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ second unit
 
 .ends bv_igen

@@ -11,7 +11,7 @@
 
 * A: generator, start-up and core on the bench rail
 vrail rail 0 0.85
-xigen rail 0 vbn vbp ic1g ic2g bv_igen
+xigen rail 0 vbn vbp ic1g ic2g vr bv_igen
 xsui en 0 vbn vbp pdv bv_su_igen
 * ammeters between the generator's outputs and the core's inputs
 vam1 ic1g ic1 0
@@ -47,7 +47,7 @@ cload vout 0 5p
 bvt vt 0 v=8.617333e-5*(temper+273.15)
 
 * started state (bench op, tt 1.2 V 27 C)
-.nodeset v(vbn)=0.450 v(vbp)=0.524 v(xigen.vr)=0.626 v(xigen.x)=0.068 v(ic1)=0.426 v(ic2)=0.580
+.nodeset v(vbn)=0.450 v(vbp)=0.524 v(vr)=0.626 v(xigen.x)=0.068 v(ic1)=0.426 v(ic2)=0.580
 .nodeset v(v1)=0.147 v(vref)=0.301 v(xsui.kick)=0 v(xsup.kick)=0 v(vreg)=0.852
 .nodeset v(g)={vdd-0.324} v(xpreg.x)={vdd-0.312} v(xpreg.n1)=0.369 v(xpreg.ns)=0.153
 .nodeset v(xbuf.pb)={vdd-0.417} v(xbuf.t)=0.685 v(xbuf.g)=0.308 v(vout)=0.301

@@ -3,7 +3,7 @@
 * generator output and the core's input, and an F source adding a share of that current at the
 * core's input. DC only: the well-junction and wire capacitors of the top level are left out.
 * started state (bench op, tt 1.2 V 27 C)
-.nodeset v(vbn)=0.450 v(vbp)=0.524 v(xigen.vr)=0.626 v(xigen.x)=0.068 v(ic1)=0.426 v(ic2)=0.580
+.nodeset v(vbn)=0.450 v(vbp)=0.524 v(vr)=0.626 v(xigen.x)=0.068 v(ic1)=0.426 v(ic2)=0.580
 .nodeset v(v1)=0.147 v(vref)=0.301 v(xsui.kick)=0 v(xsup.kick)=0 v(vreg)=0.852
 .nodeset v(g)={vdd-0.324} v(xpreg.x)={vdd-0.312} v(xpreg.n1)=0.369 v(xpreg.ns)=0.153
 .nodeset v(xbuf.pb)={vdd-0.417} v(xbuf.t)=0.685 v(xbuf.g)=0.308 v(vout)=0.301
@@ -19,7 +19,7 @@ rpd pdsrc pd 1k
 xin vdd_pin 0 pd en pdv bv_in
 xpreg vdd_pin 0 vreg vreg vbn g en pdv bv_preg
 xsup vdd_pin 0 g vbn en pdv bv_su_preg
-xigen vreg 0 vbn vbp ic1g ic2g bv_igen
+xigen vreg 0 vbn vbp ic1g ic2g vr bv_igen
 xsui en 0 vbn vbp pdv bv_su_igen
 vam1 ic1g ic1 0
 vam2 ic2g ic2 0
