@@ -1,7 +1,7 @@
 # Baivolt: benches through signoff, the project's tests, and the documents' plots.
 
 CONFIG  := signoff/baivolt.toml
-BENCHES := op line line_step tc psrr startup startup_slow pm_buf pm_preg sat pd wake pd_toggle brownout pd_supply
+BENCHES := op line line_step tc psrr startup startup_slow startup_100ms pm_buf pm_preg sat pd wake wake_min_1ms pd_toggle brownout pd_supply
 DRAWN   := bv_core bv_igen bv_su_igen
 CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_high,ff_cold_high
 CORNERS := tt ss ff

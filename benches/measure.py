@@ -255,6 +255,71 @@ def settle_time(times, values, band=SETTLE_BAND, flat_window=FLAT_WINDOW_S, flat
     return settled
 
 
+PEAK_FINAL_S = 1e-3   # peaks: the final value is the mean over the window's last 1 ms
+
+
+def window_final(times, values, start, stop):
+    """Final value of a window: the mean over its last PEAK_FINAL_S, as the op bench reads a
+    running value; a single last point could sit on a step's numerical wiggle or an edge."""
+    if stop - start < PEAK_FINAL_S:
+        raise BenchError(f"window {start * 1e3:g} to {stop * 1e3:g} ms shorter than "
+                         f"{PEAK_FINAL_S * 1e3:g} ms: no final value")
+    return window_mean(times, values, stop - PEAK_FINAL_S, stop)
+
+
+def window_peak(times, values, start, stop):
+    """(largest value over start..stop, both ends included, and the final value)."""
+    if len(times) != len(values):
+        raise BenchError(f"{len(times)} times for {len(values)} values")
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    if len(inside) < 3:
+        raise BenchError(f"no points from {start * 1e3:g} to {stop * 1e3:g} ms")
+    return max(inside), window_final(times, values, start, stop)
+
+
+def peak_ratio(times, values, start, stop):
+    """Largest value over the window divided by its final value (the generator's current)."""
+    peak, final = window_peak(times, values, start, stop)
+    if final <= 0.0:
+        raise BenchError(f"final value {final:.4g} is not positive: no peak ratio")
+    return peak / final
+
+
+def peak_above(times, values, start, stop):
+    """Largest value over the window minus its final value (VREG), in the values' unit."""
+    peak, final = window_peak(times, values, start, stop)
+    return peak - final
+
+
+def overshoot_pct(times, values, start, stop):
+    """Largest value over the window above its final value, in percent of the final value (VOUT)."""
+    peak, final = window_peak(times, values, start, stop)
+    if final <= 0.0:
+        raise BenchError(f"final value {final:.4g} is not positive: no overshoot")
+    return (peak - final) / final * 100.0
+
+
+PEAK_NAMES = ("igen_peak", "vreg_peak_v", "overshoot_pct")
+
+
+def peak_figures(table, times, start, stop, path):
+    """The generator's current, VREG and VOUT over a window after an event, each against its
+    final value: {figure name: value}."""
+    return {
+        "igen_peak": peak_ratio(times, column(table, "ibias", path), start, stop),
+        "vreg_peak_v": peak_above(times, node_column(table, "vreg", path), start, stop),
+        "overshoot_pct": overshoot_pct(times, node_column(table, "vout", path), start, stop),
+    }
+
+
+def case_name(name, case):
+    """A figure's name for one case: the case before the unit (vreg_peak_v -> vreg_peak_min_1ns_v)."""
+    for unit in ("_v", "_pct"):
+        if name.endswith(unit):
+            return f"{name[:-len(unit)]}_{case}{unit}"
+    return f"{name}_{case}"
+
+
 def box_tc_ppm(temperatures, values):
     """Box-method temperature coefficient in ppm/C: (max - min) / (mean * temperature span)."""
     if len(temperatures) != len(values) or len(values) < 2:
@@ -278,14 +343,33 @@ def interpolate_log(frequencies, values, frequency):
     raise BenchError(f"{frequency:g} Hz outside the sweep")
 
 
-def rejection_db(frequencies, output, supply, frequency):
-    """Supply rejection in dB at a frequency, from complex output and supply-pin phasors."""
-    ratios = []
+def rejections_db(output, supply):
+    """Supply rejection in dB at each point, from complex output and supply-pin phasors."""
+    if len(output) != len(supply):
+        raise BenchError(f"{len(output)} output phasors for {len(supply)} supply phasors")
+    rejections = []
     for out, pin in zip(output, supply):
         if abs(pin) == 0.0:
             raise BenchError("supply pin phasor is zero")
-        ratios.append(20.0 * math.log10(max(abs(out / pin), 1e-30)))
-    return -interpolate_log(frequencies, ratios, frequency)
+        rejections.append(-20.0 * math.log10(max(abs(out / pin), 1e-30)))
+    return rejections
+
+
+def rejection_db(frequencies, output, supply, frequency):
+    """Supply rejection in dB at a frequency, linear in log(frequency) between points."""
+    return interpolate_log(frequencies, rejections_db(output, supply), frequency)
+
+
+def least_rejection(frequencies, output, supply):
+    """(least rejection in dB, its frequency) over the sweep's own points, not interpolated: at
+    20 points a decade a smooth minimum lies within a few hundredths of a dB of its nearest point."""
+    rejections = rejections_db(output, supply)
+    if len(frequencies) != len(rejections) or len(frequencies) < 2:
+        raise BenchError(f"{len(frequencies)} frequencies for {len(rejections)} rejections")
+    if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
+        raise BenchError("sweep frequencies not increasing")
+    index = min(range(len(rejections)), key=lambda number: rejections[number])
+    return rejections[index], frequencies[index]
 
 
 def tian_loop_gain(v1, i1, v2, i2):
@@ -424,6 +508,9 @@ def bench_psrr():
     figure("psrr100_db", rejection_db(frequencies, output, supply, 100.0))
     for name, frequency in (("psrr1k_db", 1e3), ("psrr10k_db", 1e4), ("psrr100k_db", 1e5)):
         figure(name, rejection_db(frequencies, output, supply, frequency))
+    least, where = least_rejection(frequencies, output, supply)
+    figure("psrr_worst_db", least)
+    figure("psrr_worst_hz", where)
 
 
 def bench_psrr_sweep():
@@ -437,6 +524,8 @@ def bench_psrr_sweep():
     for exponent in range(7):
         frequency = 10.0 ** exponent
         print(f"psrr at {frequency:9.0f} Hz: {rejection_db(frequencies, output, supply, frequency):6.1f} dB")
+    least, where = least_rejection(frequencies, output, supply)
+    print(f"least psrr {least:.1f} dB at {where:.0f} Hz")
 
 
 def bench_startup(path="startup.dat"):
@@ -445,6 +534,9 @@ def bench_startup(path="startup.dat"):
     require_started(state, path)
     times = column(table, "time", path)
     figure("t_settle_us", settle_time(times, node_column(table, "vout", path)) * 1e6)
+    # peaks over the whole run, from the ramp's start at 0 V
+    for name, value in peak_figures(table, times, times[0], times[-1], path).items():
+        figure(name, value)
 
 
 def injection_run(path):
@@ -817,24 +909,57 @@ def bench_pd():
 WAKE_CASES = ("min_1ns", "min_1ms", "10ms_1ns", "10ms_1ms")
 
 
+def wake_windows(path, table, states, times, names):
+    """(rise, fall, end index) of the PD pulse of each case in names: the window after each runs
+    from the start of PD's fall to the point before the next rise, or to the table's end. The
+    state is checked before the first rise and at each window's end."""
+    pulses = pd_pulses(times, node_column(table, "pd", path))
+    if len(pulses) != len(names):
+        raise BenchError(f"{path}: {len(pulses)} PD pulses, expected {len(names)}")
+    require_started(states[index_at(times, pulses[0][0]) - 1], f"{path} before the first PD pulse")
+    windows = []
+    for number, (rise, fall, _) in enumerate(pulses):
+        if number + 1 < len(pulses):
+            end = index_at(times, pulses[number + 1][0]) - 1
+        else:
+            end = len(times) - 1
+        require_started(states[end], f"{path} after PD pulse {number + 1} ({names[number]})")
+        windows.append((rise, fall, end))
+    return windows
+
+
+def wake_case(table, times, rise, fall, end, path):
+    """The wake time, PD's high time and the peaks of one wake-up: {figure name: value}."""
+    figures = {"wake_us": wake_time(times, node_column(table, "vout", path), fall, times[end]) * 1e6,
+               "pd_high_us": (fall - rise) * 1e6}
+    figures.update(peak_figures(table, times, fall, times[end], path))
+    return figures
+
+
 def bench_wake():
+    """Four wake-ups: each case's figures, then the slowest wake-up and the largest of each peak."""
     path = "wake.dat"
     table, states, times = state_run(path)
-    pulses = pd_pulses(times, node_column(table, "pd", path))
-    if len(pulses) != len(WAKE_CASES):
-        raise BenchError(f"{path}: {len(pulses)} PD pulses, expected {len(WAKE_CASES)}")
-    vout = node_column(table, "vout", path)
-    require_started(states[index_at(times, pulses[0][0]) - 1], f"{path} before the first PD pulse")
-    worst = 0.0
-    for number, (name, (rise, fall, _)) in enumerate(zip(WAKE_CASES, pulses)):
-        stop = pulses[number + 1][0] if number + 1 < len(pulses) else times[-1]
-        end = index_at(times, stop) - (1 if number + 1 < len(pulses) else 0)
-        require_started(states[end], f"{path} after PD pulse {number + 1} ({name})")
-        wake = wake_time(times, vout, fall, times[end])
-        figure(f"wake_{name}_us", wake * 1e6)
-        figure(f"pd_{name}_high_us", (fall - rise) * 1e6)
-        worst = max(worst, wake)
-    figure("wake_us", worst * 1e6)
+    worst = {}
+    for name, window in zip(WAKE_CASES, wake_windows(path, table, states, times, WAKE_CASES)):
+        figures = wake_case(table, times, *window, path)
+        figure(f"wake_{name}_us", figures["wake_us"])
+        figure(f"pd_{name}_high_us", figures["pd_high_us"])
+        for key in PEAK_NAMES:
+            figure(case_name(key, name), figures[key])
+        for key in ("wake_us",) + PEAK_NAMES:
+            worst[key] = max(worst.get(key, figures[key]), figures[key])
+    for key in ("wake_us",) + PEAK_NAMES:
+        figure(key, worst[key])
+
+
+def bench_wake_min_1ms():
+    """One wake-up, the wake bench's slowest case (PD high 100 us, falling over 1 ms)."""
+    path = "wake_min_1ms.dat"
+    table, states, times = state_run(path)
+    (window,) = wake_windows(path, table, states, times, ("min_1ms",))
+    for key, value in wake_case(table, times, *window, path).items():
+        figure(key, value)
 
 
 def bench_pd_toggle():
@@ -868,6 +993,9 @@ def bench_brownout():
     figure("brownout_floor_v", lowest)
     figure("brownout_low_us", (back - times[first]) * 1e6)
     figure("brownout_us", wake_time(times, node_column(table, "vout", path), back, times[-1]) * 1e6)
+    # peaks from the supply's return to the end
+    for name, value in peak_figures(table, times, back, times[-1], path).items():
+        figure(name, value)
 
 
 def supply_moves(times, supply):
@@ -1020,11 +1148,13 @@ BENCHES = {
     "psrr_sweep": bench_psrr_sweep,
     "startup": bench_startup,
     "startup_slow": bench_startup,
+    "startup_100ms": bench_startup,
     "pm_buf": bench_pm,
     "pm_preg": bench_pm,
     "sat": bench_sat,
     "pd": bench_pd,
     "wake": bench_wake,
+    "wake_min_1ms": bench_wake_min_1ms,
     "pd_toggle": bench_pd_toggle,
     "brownout": bench_brownout,
     "pd_supply": bench_pd_supply,

@@ -665,15 +665,20 @@ PD_COLUMNS = (" time v(vout) v(vdd_pin) v(pd) v(xdut.vreg) v(xdut.xo.vbn) v(xdut
 
 
 def pd_table(times, pd, vout, idd=lambda time: 30e-12, supply=lambda time: 1.8,
-             started=lambda time: True):
+             started=lambda time: True, vreg_of=None, ibias_of=None):
     """A pd-style table on the ff 70 C running values: nodes at their started levels where
-    started(time), else at their power-down levels; vout, pd, idd and supply are functions."""
+    started(time), else at their power-down levels; vout, pd, idd and supply are functions, and
+    vreg_of and ibias_of, where given, set VREG and the bias current in place of those levels."""
     rows = [PD_COLUMNS]
     for time in times:
         if started(time):
             vreg, vbn, ibias = 0.85, 0.42, 1.9e-9
         else:
             vreg, vbn, ibias = 1e-4, 1e-4, 1e-15
+        if vreg_of is not None:
+            vreg = vreg_of(time)
+        if ibias_of is not None:
+            ibias = ibias_of(time)
         rows.append(f" {time:.9e} {vout(time):.9e} {supply(time):.6f} {pd(time):.6f} {vreg:.6f}"
                     f" {vbn:.6f} 0.001 0.001 {ibias:.4e} {idd(time):.6e}")
     return "\n".join(rows) + "\n"
@@ -878,3 +883,283 @@ def test_sat_leaves_out_a_schematic_device_cut_at_the_column(tmp_path, capsys):
     assert run_sat(tmp_path, text) == 0
     vt = measure.BOLTZMANN_OVER_Q * 343.15
     assert f"sat_margin_vt = {0.100 / vt:.6g}" in capsys.readouterr().out
+
+
+# Peaks after an event: the generator's current, VREG and VOUT against their final values
+
+def bump(time, at, width=50e-6):
+    """1 at time = at, falling off as a Gaussian of the given width."""
+    return math.exp(-((time - at) / width) ** 2)
+
+
+def test_peaks_known_values():
+    """A bump of 3 times the final current, 0.3 V over VREG and 20 % over VOUT, at 2 ms: the
+    figures are 4, 0.3 V and 20 %, not their halves, doubles, inverses or the window's edges."""
+    times = grid(20e-3, 2001)
+    ibias = [1.9e-9 * (1.0 + 3.0 * bump(time, 2e-3)) for time in times]
+    vreg = [0.85 + 0.3 * bump(time, 2e-3) for time in times]
+    vout = [0.3 * (1.0 + 0.2 * bump(time, 2e-3)) for time in times]
+    assert measure.peak_ratio(times, ibias, 0.0, 20e-3) == pytest.approx(4.0, rel=1e-9)
+    assert measure.peak_above(times, vreg, 0.0, 20e-3) == pytest.approx(0.3, rel=1e-9)
+    assert measure.overshoot_pct(times, vout, 0.0, 20e-3) == pytest.approx(20.0, rel=1e-9)
+    # a window that ends before the bump sees none of it
+    assert measure.peak_ratio(times, ibias, 0.0, 1.5e-3) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_peaks_final_is_the_mean_of_the_last_millisecond():
+    """A tail that steps from 0.30 to 0.31 V half-way through the last 1 ms has the final value
+    0.305 V: the peak of 0.33 V is 0.025 V over it."""
+    times = grid(10e-3, 1001)
+    vout = [0.33 if abs(time - 2e-3) < 1e-9 else 0.31 if time > 9.5e-3 else 0.30 for time in times]
+    assert measure.peak_above(times, vout, 0.0, 10e-3) == pytest.approx(0.025, abs=1e-4)
+
+
+def test_peak_at_the_window_start_counts_and_one_before_it_does_not():
+    """VREG at 1.2 V just before the window, 1.0 V at its first point, then down to 0.85 V."""
+    times = grid(20e-3, 2001)
+    start = 5e-3
+    vreg = [1.2 if time < start else 0.85 + 0.15 * math.exp(-(time - start) / 0.2e-3) for time in times]
+    assert measure.peak_above(times, vreg, start, 20e-3) == pytest.approx(0.15, rel=1e-9)
+    assert measure.peak_above(times, vreg, 0.0, 20e-3) == pytest.approx(0.35, rel=1e-9)
+
+
+@pytest.mark.parametrize("times, values, start, stop, message", [
+    ([0.0, 1e-3, 2e-3], [1.0, 1.0], 0.0, 2e-3, "times for"),
+    (grid(2e-3, 21), [1.0] * 21, 0.0, 0.5e-3, "shorter"),
+    ([0.0, 1e-3, 2e-3], [1.0, 1.0, 1.0], 3e-3, 5e-3, "no points"),
+    ([0.0, 1e-3, 2e-3], [1.0, -1e-15, -1e-15], 0.0, 2e-3, "not positive"),
+])
+def test_peaks_refuse_what_they_cannot_judge(times, values, start, stop, message):
+    with pytest.raises(BenchError, match=message):
+        measure.peak_ratio(times, values, start, stop)
+
+
+def startup_table(vout, ibias, vreg, stop=25e-3, step=10e-6):
+    """A start-up table on the ff 70 C running values; vout, ibias and vreg are functions."""
+    rows = [" time v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick)"
+            " v(xdut.xo.xsup.kick) ibias"]
+    for time in grid(stop, round(stop / step) + 1):
+        supply = min(1.8, 1.8 * time / 100e-6)
+        rows.append(f" {time:.9e} {vout(time):.9e} {supply:.6f} {vreg(time):.9e} 0.42 0.001 0.001"
+                    f" {ibias(time):.9e}")
+    return "\n".join(rows) + "\n"
+
+
+@pytest.mark.parametrize("early, late", [(3.0, 0.5), (0.5, 3.0)])
+def test_startup_peaks_before_and_after_the_settling_point(tmp_path, capsys, early, late):
+    """VOUT 20 % over its final value at 1 ms leaves the 1 % band for good near 1.09 ms, and
+    bumps by 0.5 % at 12 ms, after the settling point: its overshoot is the early 20 %. The
+    current and VREG bump at both times, each order of the two sizes: the larger counts."""
+    def vout(time):
+        return 0.308 * (1.0 + 0.2 * bump(time, 1e-3) + 0.005 * bump(time, 12e-3))
+    def ibias(time):
+        return 1.9e-9 * (1.0 + early * bump(time, 1e-3) + late * bump(time, 12e-3))
+    def vreg(time):
+        return 0.85 + 0.1 * (early * bump(time, 1e-3) + late * bump(time, 12e-3))
+    assert run_bench(tmp_path, "startup", startup_table(vout, ibias, vreg)) == 0
+    figures = figures_of(capsys.readouterr().out)
+    settled = 1e-3 + 50e-6 * math.sqrt(math.log(20.0))
+    assert figures["t_settle_us"] == pytest.approx(settled * 1e6, abs=2.0)
+    assert figures["igen_peak"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["vreg_peak_v"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["overshoot_pct"] == pytest.approx(20.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("drop, message", [("ibias", "no column ibias"), ("v(xdut.vreg)", "node vreg")])
+def test_startup_peaks_fail_without_their_column(tmp_path, capsys, drop, message):
+    text = startup_table(lambda time: 0.308 * (1.0 - math.exp(-time / 0.5e-3)),
+                         lambda time: 1.9e-9, lambda time: 0.85)
+    lines = [line.split() for line in text.splitlines()]
+    index = lines[0].index(drop)
+    text = "\n".join(" " + " ".join(fields[:index] + fields[index + 1:]) for fields in lines) + "\n"
+    assert run_bench(tmp_path, "startup", text) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_startup_peaks_fail_on_a_garbled_row(tmp_path, capsys):
+    text = startup_table(lambda time: 0.308 * (1.0 - math.exp(-time / 0.5e-3)),
+                         lambda time: 1.9e-9, lambda time: 0.85)
+    lines = text.splitlines()
+    lines[100] = lines[100].replace("e-09", "e-0x", 1)
+    assert run_bench(tmp_path, "startup", "\n".join(lines) + "\n") == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+WAKE_PULSES = [(8e-3, 8.1e-3, 1e-9), (25e-3, 25.1e-3, 1e-3), (43e-3, 53e-3, 1e-9), (70e-3, 80e-3, 1e-3)]
+
+
+def wake_peak_table(heights):
+    """The wake bench's four pulses; VOUT back with tau 20 us after each fall, and 0.5 ms later the
+    current bumps to 1 + h times its final value, VREG by 0.1 h V and VOUT by 2 h %, for the
+    case's h in heights."""
+    times = pd_grid(97e-3, step=10e-6, extra=[p[0] + 1e-9 for p in WAKE_PULSES] + [p[1] + 1e-9 for p in WAKE_PULSES])
+    levels = [pulse(*p) for p in WAKE_PULSES]
+    def rise_of(time):
+        return sum(height * bump(time, fall + 0.5e-3) for (_, fall, _), height in zip(WAKE_PULSES, heights))
+    def vout(time):
+        value = 0.308
+        for rise, fall, _ in WAKE_PULSES:
+            if time >= rise:
+                value = 0.0 if time < fall else 0.308 * (1.0 - math.exp(-(time - fall) / 20e-6))
+        return value * (1.0 + 0.02 * rise_of(time))
+    return pd_table(times, lambda time: max(level(time) for level in levels), vout,
+                    vreg_of=lambda time: 0.85 + 0.1 * rise_of(time),
+                    ibias_of=lambda time: 1.9e-9 * (1.0 + rise_of(time)))
+
+
+@pytest.mark.parametrize("heights", [(1.0, 2.0, 5.0, 3.0), (5.0, 3.0, 1.0, 2.0)])
+def test_wake_bench_peaks_of_each_case_and_the_largest(tmp_path, capsys, heights):
+    assert run_bench(tmp_path, "wake", wake_peak_table(heights)) == 0
+    figures = figures_of(capsys.readouterr().out)
+    for name, height in zip(measure.WAKE_CASES, heights):
+        assert figures[f"igen_peak_{name}"] == pytest.approx(1.0 + height, rel=1e-4)
+        assert figures[f"vreg_peak_{name}_v"] == pytest.approx(0.1 * height, rel=1e-4)
+        assert figures[f"overshoot_{name}_pct"] == pytest.approx(2.0 * height, rel=1e-3)
+    assert figures["igen_peak"] == pytest.approx(6.0, rel=1e-4)
+    assert figures["vreg_peak_v"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["overshoot_pct"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_short_wake_bench_one_case(tmp_path, capsys):
+    """PD up at 8 ms for 100 us, down over 1 ms; VOUT back with tau 0.6 ms from the fall's start,
+    the current bumping to 3 times its final value 0.5 ms after it."""
+    rise, fall, tau = 8e-3, 8.1e-3, 0.6e-3
+    times = pd_grid(26e-3, step=10e-6, extra=[rise + 1e-9])
+    def vout(time):
+        return wake_vout(fall, tau, low=(rise,))(time)
+    text = pd_table(times, pulse(rise, fall, edge=1e-3), vout,
+                    ibias_of=lambda time: 1.9e-9 * (1.0 + 2.0 * bump(time, fall + 0.5e-3)))
+    assert run_bench(tmp_path, "wake_min_1ms", text) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["wake_us"] == pytest.approx(tau * math.log(100.0) * 1e6, rel=2e-2)
+    # the fall starts where PD leaves 98 % of its level, 20 us into the 1 ms edge
+    assert figures["pd_high_us"] == pytest.approx(120.0, abs=10.0)
+    assert figures["igen_peak"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["vreg_peak_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_short_wake_bench_refuses_two_pulses(tmp_path, capsys):
+    times = pd_grid(26e-3, step=10e-6)
+    one, two = pulse(8e-3, 8.1e-3), pulse(12e-3, 12.1e-3)
+    text = pd_table(times, lambda time: max(one(time), two(time)), lambda time: 0.308)
+    assert run_bench(tmp_path, "wake_min_1ms", text) == 1
+    assert "2 PD pulses, expected 1" in capsys.readouterr().err
+
+
+def brownout_table(vreg, ibias):
+    """The brown-out of test_brownout_known_recovery, with VREG and the current as functions."""
+    def supply(time):
+        points = [(0.0, 1.8), (8e-3, 1.8), (8.01e-3, 0.5), (9.01e-3, 0.5), (9.02e-3, 1.8), (40e-3, 1.8)]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return 1.8
+    def vout(time):
+        if time < 8e-3:
+            return 0.308
+        if time < 9.01e-3:
+            return 0.2
+        return 0.308 - 0.108 * math.exp(-(time - 9.01e-3) / 0.8e-3)
+    rows = [" time v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) ibias"]
+    for time in pd_grid(40e-3, step=5e-6):
+        rows.append(f" {time:.9e} {vout(time):.9e} {supply(time):.6f} {vreg(time):.9e} 0.42 0.001 0.001"
+                    f" {ibias(time):.9e}")
+    return "\n".join(rows) + "\n"
+
+
+def test_brownout_peaks_from_the_return(tmp_path, capsys):
+    """VREG at 1.3 V and the current at 8 times its level during the dip are not counted; at the
+    return (9.01 ms, the window's first point) VREG stands 0.2 V high and the current 2.5 times,
+    both decaying from there: the peaks sit at the window's very start."""
+    back = 9.01e-3
+    def vreg(time):
+        if 8e-3 < time < back - 1e-9:
+            return 1.3
+        return 0.85 + (0.2 * math.exp(-(time - back) / 0.3e-3) if time >= back - 1e-9 else 0.0)
+    def ibias(time):
+        if 8e-3 < time < back - 1e-9:
+            return 8.0 * 1.9e-9
+        return 1.9e-9 * (1.0 + (1.5 * math.exp(-(time - back) / 0.3e-3) if time >= back - 1e-9 else 0.0))
+    assert run_bench(tmp_path, "brownout", brownout_table(vreg, ibias)) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["vreg_peak_v"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["igen_peak"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+# The least rejection over the sweep
+
+def sweep(decades=6, per_decade=20):
+    return [10 ** (index / per_decade) for index in range(decades * per_decade + 1)]
+
+
+def rejection_phasors(frequencies, rejection):
+    """Supply-pin phasors of 1 V at varied phase and outputs at the given rejection (dB)."""
+    pins = [cmath.exp(1j * 0.1 * index) for index in range(len(frequencies))]
+    outputs = [pin * 10 ** (-rejection(frequency) / 20.0) for pin, frequency in zip(pins, frequencies)]
+    return outputs, pins
+
+
+def valley(frequency, at=5e3, depth=32.0):
+    """A rejection curve with its least value, depth dB, at the frequency at."""
+    return depth + 6.0 * math.log10(frequency / at) ** 2
+
+
+def test_least_rejection_known_minimum():
+    frequencies = sweep()
+    outputs, pins = rejection_phasors(frequencies, lambda frequency: valley(frequency, 10 ** (74 / 20)))
+    least, where = measure.least_rejection(frequencies, outputs, pins)
+    assert least == pytest.approx(32.0, abs=1e-9)
+    assert where == pytest.approx(10 ** (74 / 20), rel=1e-9)
+
+
+@pytest.mark.parametrize("end", [0, -1])
+def test_least_rejection_at_either_end_of_the_sweep(end):
+    """Rejection rising (or falling) across the whole sweep: the least is at its first (or last)
+    point, taken there and not extrapolated beyond it."""
+    frequencies = sweep()
+    slope = 5.0 if end == 0 else -5.0
+    outputs, pins = rejection_phasors(frequencies, lambda frequency: 60.0 + slope * math.log10(frequency))
+    least, where = measure.least_rejection(frequencies, outputs, pins)
+    assert where == frequencies[end]
+    assert least == pytest.approx(60.0 + slope * math.log10(frequencies[end]), abs=1e-9)
+
+
+@pytest.mark.parametrize("frequencies, outputs, pins, message", [
+    ([1.0, 10.0, 100.0], [0.01, 0.01, 0.01], [1.0, 0.0, 1.0], "phasor is zero"),
+    ([1.0, 10.0, 10.0], [0.01, 0.01, 0.01], [1.0, 1.0, 1.0], "not increasing"),
+    ([1.0, 10.0], [0.01, 0.01, 0.01], [1.0, 1.0, 1.0], "frequencies for"),
+    ([1.0, 10.0, 100.0], [0.01, 0.01], [1.0, 1.0, 1.0], "phasors for"),
+])
+def test_least_rejection_refuses_garbled_input(frequencies, outputs, pins, message):
+    with pytest.raises(BenchError, match=message):
+        measure.least_rejection(frequencies, outputs, pins)
+
+
+def psrr_files(tmp_path, frequencies, outputs, pins):
+    write(tmp_path / "psrr_op.dat", " v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick)"
+          " v(xdut.xo.xsup.kick) ibias\n 0.308 1.1 0.85 0.42 0.001 0.001 1.9e-9\n")
+    rows = [" frequency v(vout) v(vout) v(vdd_pin) v(vdd_pin)"]
+    for frequency, out, pin in zip(frequencies, outputs, pins):
+        rows.append(f" {frequency:.9e} {out.real:.12e} {out.imag:.12e} {pin.real:.12e} {pin.imag:.12e}")
+    return "\n".join(rows) + "\n"
+
+
+def test_psrr_bench_prints_the_least_rejection(tmp_path, capsys):
+    frequencies = sweep()
+    outputs, pins = rejection_phasors(frequencies, valley)
+    assert run_bench(tmp_path, "psrr", psrr_files(tmp_path, frequencies, outputs, pins)) == 0
+    figures = figures_of(capsys.readouterr().out)
+    nearest = min(frequencies, key=lambda frequency: abs(math.log(frequency / 5e3)))
+    assert figures["psrr_worst_hz"] == pytest.approx(nearest, rel=1e-5)
+    assert figures["psrr_worst_db"] == pytest.approx(valley(nearest), abs=1e-5)
+    assert figures["psrr100_db"] == pytest.approx(valley(100.0), abs=0.05)
+
+
+def test_psrr_bench_fails_on_a_garbled_sweep(tmp_path, capsys):
+    frequencies = sweep()
+    outputs, pins = rejection_phasors(frequencies, valley)
+    text = psrr_files(tmp_path, frequencies, outputs, pins).splitlines()
+    text[50] = " ".join(text[50].split()[:-1])
+    assert run_bench(tmp_path, "psrr", "\n".join(text) + "\n") == 1
+    assert "fields" in capsys.readouterr().err
