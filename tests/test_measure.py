@@ -1163,3 +1163,14 @@ def test_psrr_bench_fails_on_a_garbled_sweep(tmp_path, capsys):
     text[50] = " ".join(text[50].split()[:-1])
     assert run_bench(tmp_path, "psrr", "\n".join(text) + "\n") == 1
     assert "fields" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("bench", ["startup_100ms", "wake_min_1ms", "psrr"])
+def test_new_benches_fail_without_their_tables(tmp_path, capsys, bench):
+    cwd = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        assert measure.main(["measure.py", bench]) == 1
+    finally:
+        os.chdir(cwd)
+    assert "missing" in capsys.readouterr().err
