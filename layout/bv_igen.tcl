@@ -8,6 +8,8 @@ cd build/layout
 set P [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 4 l 20 nf 4 guard 1 viagl 100 viagr 100 botc 0]
 set N [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 20 nf 4 guard 1 viagl 100 viagr 100 botc 0]
 set R [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 0.42 l 20 nf 4 guard 1 viagl 100 viagr 100 botc 0]
+# boost MIM unit: plate 27 um, under the generator's 30 um limit
+set Cb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27 l 27]
 file delete -force bv_igen.mag   ;# start from an empty cell, never from an earlier run's
 load bv_igen
 
@@ -103,6 +105,18 @@ foreach net {A C D E B} {
     m2v $xl($net) $lol $ys; V2 $xl($net) $ys; m2v $xr($net) $lor $ys; V2 $xr($net) $ys
     R m3 [expr $xl($net)-0.2] [expr $ys-0.17] [expr $xr($net)+0.2] [expr $ys+0.17]
 }
+
+# ---- boost MIMs XCb1 (upper), XCb2: a column over the array's right half, clear of its m3/m4 and
+# 1.2 um under the straps; turned 180: bottom-plate m4 strip left (VREG), top plate toward VR's track
+set xCb 21.0; set yCb1 69.0; set yCb2 40.0
+foreach inst {XCb1 XCb2} y [list $yCb1 $yCb2] {
+    box values 0 0 0 0; getcell $Cb 180 child 0 0 parent ${xCb}um ${y}um; identify $inst
+    V2 $xC $y; R m3 [expr $xC-0.3] [expr $y-0.3] [expr $xC+0.3] [expr $y+0.3]; V3 $xC $y   ;# VR: C track up to m4
+    R m4 [expr $xCb+13.5] [expr $y-0.3] [expr $xC+0.3] [expr $y+0.3]                      ;# m4 onto the top plate
+}
+R m4 [expr $xCb-14.41] [expr $yCb2-13.64] [expr $xCb-13.93] [expr $yCb1+13.64]   ;# VREG: m4 joins the bottom-plate strips
+set yv [expr ($yp(1)+$yp(2))/2]
+V2 0 $yv; R m3 -0.3 [expr $yv-0.3] [expr $xCb-14.0] [expr $yv+0.3]              ;# VREG track (x 0) on m3 to the upper bottom plate
 
 # ports, in the schematic's order
 proc pin {name l x y n} { box values [expr $x-0.1]um [expr $y-0.1]um [expr $x+0.1]um [expr $y+0.1]um; label $name c $l; port $name make $n }

@@ -75,4 +75,10 @@ XMD11 D10 VR D11 VSS bv_igen_r4 $ Mrd unit 11
 XMD12 D11 VR D12 VSS bv_igen_r4 $ Mrd unit 12
 XMD13 D12 VR VSS VSS bv_igen_r4 $ Mrd unit 13
 
+* boost of VR from the rail: 2.9 pF against the ~700 um2 of Mr and Mrd gate on VR, so a rail
+* that comes back (start-up, brown-out) lifts VR at once instead of through the loop, whose
+* current recovers from 40 % over about 10 ms; two units of at most 30 um
+XCb1 VR VREG sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ top plate VR, bottom plate on the rail
+XCb2 VR VREG sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ second unit
+
 .ends bv_igen
