@@ -21,7 +21,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) v(xdut.xo.vref) v(xdut.xo.v1) v(xdut.xo.ic1) v(xdut.xo.ic2) v(xdut.xo.xbuf.t) v(xdut.xo.xbuf.g)
 save @m.xdut.xo.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xo.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]
-tran 20u 15m 0 20u
+* a 10 us step ceiling: at 20 us the solver rejected steps over and over and the run took 2.5
+* times as long, with the same listing
+tran 10u 15m 0 10u
 * the device listings below are of the last time point
 * the generator's current as the follower's two bias sinks copy it, for the started-state check
 let ibias = (@m.xdut.xo.xbuf.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xo.xbuf.xmb2.msky130_fd_pr__nfet_01v8[id]) / 2
