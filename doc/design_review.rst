@@ -3,8 +3,9 @@ Baivolt design review
 
 This table keeps the findings of the reviews of Baivolt: R1 to R6 from the review of the plan,
 S1 and S2 from the second review of the plan, L1 to L5 from the review of the first whole
-circuit, D1 to D5 from the review of the drawn core, the model and the datasheet, and V1 to V13
-from the reviews of the plan of version 2. Each line gives the failing case, its severity, the
+circuit, D1 to D5 from the review of the drawn core, the model and the datasheet, V1 to V13
+from the reviews of the plan of version 2, and P1 to P3 and W1 to W5 from the review of the
+power-down landing and of the start-up plan. Each line gives the failing case, its severity, the
 fix (or the reason for none) and the row, bench check, fault or run that covers it. V5 and V7
 to V13 belong to the curvature correction and the trims, which are not built yet; their lines
 say so. Rows are those of ``signoff/baivolt.toml``
@@ -232,6 +233,46 @@ and its included limits; faults are its ``[[fault]]`` entries.
      - medium
      - in the trims part of version 2
      - rows trim_v_step and trim_v_range, not built yet
+   * - P1
+     - every start-up and wake-up overshoots (generator current near 1000 times I_U, VREG to the supply, VOUT 0.45 to 0.87 V) and the overshoot's tail sets the start-up time
+     - high
+     - kicks bounded by their release: the generator's on VR, the pre-regulator's before VREG passes its level by 0.1 V; three attempts recorded in the design notes, none holds every corner yet, so the start-ups are unchanged
+     - rows igen_peak, vreg_peak and overshoot after the ramp, each wake-up and the brown-out at every corner and both supplies (pending, with their figures); rows startup, wake, startup_slow and startup_100ms; the planted fault comes with the bounded kick (pending)
+   * - P2
+     - the 2.9 pF boost from VREG onto VR costs 3 to 5 dB of rejection and 10 degrees of the pre-regulator's phase margin
+     - high
+     - a detector of VREG's sag switching a boost onto VR; not built: without the boost the brown-out takes 7.7 to 11.1 ms, so the boost stays
+     - rows brownout and step_recovery (met); row psrr_worst (pending, 29.8 to 30.5 dB); row pm_preg (59.6 degrees or more); the detector's cell and off-current row pending
+   * - P3
+     - CI's time goes to 66 wake runs of 97 ms on 30 mismatch samples
+     - medium
+     - wake_mc on a deck that holds only the slowest wake-up (24 ms instead of 97 ms); the saturation bench's step ceiling lowered to 10 us, the same listing in 40 % of the time
+     - the clean-clone CI run, with its time in the README
+   * - W1
+     - a kick released at a fraction of VBN's level leaves Mr off, and an approach from below is the slow side
+     - high
+     - the release on VR; worked by hand in the design notes and tried in attempts 1 and 3
+     - rows startup, wake, startup_slow and igen_peak (pending)
+   * - W2
+     - a detector of the generator's current cannot see a brown-out
+     - medium
+     - the detector is to watch VREG's sag; not built yet
+     - rows brownout (met with the boost) and psrr_worst (pending); the detector's cell pending
+   * - W3
+     - a kick limited by its size cannot cover the 0.55 to 1.62 V of gate drive that EN's edge gives it
+     - high
+     - the same devices proven on the 1 ns wake-up at ff 1.8 V and on the 10 ms and 100 ms ramps at ss; attempt 1 failed the slow ramps, attempt 2 passed them
+     - rows wake, startup_slow and the new row startup_100ms (a 100 ms ramp at ss, met with the present start-ups)
+   * - W4
+     - the least rejection over 1 Hz to 1 MHz has no margin over 35 dB
+     - medium
+     - measured first on the boost-free netlist: 31.0 dB at ss, caused by the start-ups' C nodes following EN into VBN (the rail and the follower give 41.8 dB without the start-ups)
+     - row psrr_worst at every corner (pending)
+   * - W5
+     - a 10 % limit on VOUT alone does not check the overshoot
+     - medium
+     - rows on the generator's peak current and on VREG's peak beside the VOUT row
+     - rows igen_peak, vreg_peak and overshoot with their _wake and _brownout rows (pending), with known-answer tests of the peak measurement in tests/test_measure.py
    * - smaller
      - Mb2's drain-source voltage is one cell's output, to be kept at 4 VT + 20 mV or more
      - medium

@@ -792,23 +792,8 @@ def test_brownout_known_recovery(tmp_path, capsys):
     """The supply down to 0.5 V from 8.01 to 9.01 ms, back by 9.02 ms; VOUT back with tau 0.8 ms
     from 9.01 ms, the last point of the dip's floor."""
     tau = 0.8e-3
-    def supply(time):
-        points = [(0.0, 1.8), (8e-3, 1.8), (8.01e-3, 0.5), (9.01e-3, 0.5), (9.02e-3, 1.8), (40e-3, 1.8)]
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= time <= t1:
-                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-        return 1.8
-    def vout(time):
-        if time < 8e-3:
-            return 0.308
-        if time < 9.01e-3:
-            return 0.2
-        return 0.308 - 0.108 * math.exp(-(time - 9.01e-3) / tau)
-    times = pd_grid(40e-3, step=5e-6)
-    rows = [" time v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick) v(xdut.xo.xsup.kick) ibias"]
-    for time in times:
-        rows.append(f" {time:.9e} {vout(time):.9e} {supply(time):.6f} 0.85 0.42 0.001 0.001 1.9e-9")
-    assert run_bench(tmp_path, "brownout", "\n".join(rows) + "\n") == 0
+    text = brownout_table(lambda time: 0.85, lambda time: 1.9e-9)
+    assert run_bench(tmp_path, "brownout", text) == 0
     figures = figures_of(capsys.readouterr().out)
     band = 0.01 * 0.308
     assert figures["brownout_us"] == pytest.approx(tau * math.log(0.108 / band) * 1e6, rel=2e-2)

@@ -50,6 +50,11 @@ corners and the saturation listing of the present netlist.
   stayed at 65 degrees or more at every corner and crossing in version 1; version 2's boost
   capacitor takes it to 57.9 degrees at the least (below, and the crossings).
 
+- **bv_igen has VR as a seventh port.** The bounded kicks of the start-up work release on VR,
+  the gate of Mr, so the top level brings it out; the netlist is otherwise unchanged.
+- **The boost capacitor from VREG onto VR stays.** The plan replaces it with a detector of
+  VREG's sag; that detector is not built yet ("Start-up without overshoot" below).
+
 - **Power-down adds a seventh leaf, bv_in**, with three inverters on VDD rather than the plan's
   two: PD, then PDV (PD restored on VDD), then EN. EN comes one stage after PDV so that the
   clamps on the kick nodes have let go before EN's edge reaches the coupling capacitors. A
@@ -97,6 +102,151 @@ Every device that power-down adds on VREG is off while the reference runs: XMdis
 at ff 70 C 1.8 V, against a unit sink of about 1.7 nA there (operating point of the sat bench at
 ff, schematic netlists). A load on VREG lowers I_e = I_b - I_load/k, and 1.5 pA is under a
 thousandth of a unit, so I_b needs no share of it and VREG's window is version 1's.
+
+## Start-up without overshoot
+
+Both kicks of the power-down landing are bounded by their size and by a slow release, not by
+the level of the node they drive, so every start-up and wake-up overshoots and the overshoot
+sets the start-up time. The figures below are hand estimates from the netlist (gate areas at
+about 8.4 fF/um2, the kit's long-channel thresholds) checked against single bench runs.
+
+**The generator's kick.** EN's edge couples through the 0.2 pF capacitor onto C, which reaches
+0.9 of the edge: about 0.55 V on a 10 ms ramp at ss and 1.62 V on a 1 ns wake-up at ff 1.8 V. XMg
+passes C to KICK while VBN is low, and XMk (nfet_01v8 1/4) pulls VBP to VSS. With VBP at VSS each
+of the five mirror units (W/L 8/40, lvt) sees the whole rail as its Vsg and carries about 2 uA at
+0.85 V and close to 20 uA once the rail has gone to the supply. The release is two I_U/2 sinks on
+VBN, which discharge KICK and C (about 0.23 pF with XMg's channel) in 0.1 to 0.3 ms once VBN is
+up. The kick therefore delivers of the order of 100 pC into each mirror branch: VBN (about
+1020 um2 of gate, 2.5 pF below threshold) and VR (Mr and Mrd, 1.75 pF below Mr's threshold and
+4.6 pF above it, plus 2.9 pF of boost) are both driven far above their levels, and the
+generator's current, read at the follower's bias sinks, peaks near 1000 times I_U (920 times at
+tt 1.8 V on the wake bench).
+
+**The pre-regulator's kick.** Its XMk (1/2) pulls the pass gate G to VSS for the same 0.1 to
+0.3 ms. Mp (six lvt units of W/L 1/8) then sources tens of microamps into the 6 pF rail, so VREG
+reaches the supply within microseconds (1.77 V at 1.8 V). G's own gate charge (seven 8 um2
+gates, about 0.7 pC at 1.8 V) comes back through Md when the kick lets go and is mirrored six-fold
+into the rail, about 4 pC or 0.7 V on 6 pF.
+
+**The slow node.** Once both kicks have let go, VREG sits over its level because the
+pre-regulator's setpoint I_e = I_b - I_load/k moves with I_b = 4 I_U, and I_U is still high. The
+generator's excess decays through VR: Mrd at moderate inversion gives VR a conductance of the order
+of 10 nS against its 4.6 pF (7.5 pF with the boost), and the loop's own gain stretches that. The
+decay of ibias over final, fitted on the runs of attempt 1 below, has a time constant of about
+1.5 to 1.7 ms at tt, 1.2 to 1.4 ms at ff and 2.4 to 2.6 ms at ss. VOUT moves about 12.8 mV per
+e-fold of the generator's current, so VOUT is within 4 % 50 us after the edge and then creeps for
+2 to 3 ms: that tail is the start-up time.
+
+**What a bounded kick has to do.** VBN and VR take about the same charge from identical mirror
+units, but VR also needs Mr's threshold, so a kick released at VBN's level leaves Mr off, and a
+kick released on VR overshoots VBN by whatever the mirror carried while VR was still climbing.
+Charging VR (6.4 pF to about 0.63 V) and VBN (2.5 pF to 0.45 V) takes about 5 pC. A kick that
+keeps the generator's current within twice I_U (row igen_peak) can carry only about 3 nA, which
+takes about 1.7 ms; a faster kick has to feed VR without feeding VBN's diode, or let go before VBN
+has charged. The pre-regulator's kick has an easier target: about 6 pF times 0.78 to 0.92 V,
+4.7 to 5.5 pC straight into VREG, released at VREG's own level.
+
+### Start-up without overshoot: three attempts
+None of the three is in the netlist: each left a locked or version-1 row missed at some corner,
+so the present start-ups stay and the peak rows are pending (`signoff/pending`). Every figure is
+from single bench runs (`signoff sim ... --samples 0`) on copies of the project; igen_peak is the
+generator's current at the follower's bias sinks over its final value, vreg_peak VREG's peak over
+its final value, overshoot VOUT's peak over its final value.
+
+| attempt | change | what it gave | why it is not in |
+|---|---|---|---|
+| present | the power-down landing's kicks | startup 1936 to 2898 us; igen_peak 73 to 145, vreg_peak 0.17 to 0.58 V, overshoot 53 to 76 % after the ramp; up to 1063, 0.99 V and 183 % after a 1 ns wake-up at 1.8 V | (the netlist) |
+| 1 | generator's kick released on VR (regular 1/20 pairs), VBP pulled down only to an lvt diode's drop (0.42/1), VR cleared while PD = 1; old pre-regulator start-up | start-up 741 / 1663 us at tt, 747 / 1420 us at ff, 3274 us at ss 1.1 V; igen_peak 12 to 101 after the ramp, 511 to 581 on 1.8 V wake-ups; least rejection 34.5 to 35.3 dB without the boost | the 10 ms ramp at ss no longer settled (the kick fired on EN's edge at VDD 0.66 to 0.88 V and let go with the loop at 2 to 8 %); the 100 ms ramp at ss not settled at 130 ms; the block row su_igen_kick at 10.3 nA (tt) and 1.27 nA (ss) against 15 nA |
+| 2 | pre-regulator's kick injects a bounded current straight into VREG through a small PMOS mirror, released (latched) by a replica of the error stage against a PMOS from VREG; G no longer pulled; old generator start-up | alone (generator kick taken out) VREG within -21 to +38 mV of its final value in all twelve ramp and wake cases; with the generator, start-up 1701 to 2660 us, wake 2428 to 3159 us, startup_slow 9710 / 9536 us at ss / ff | with the generator's present kick VREG still peaks +0.17 to +0.99 V (I_b follows the generator's overshoot), no better than the present start-up; the latch never re-arms after a brown-out, which did not recover at ff without the boost |
+| 3 | 1 and 2 together, the boost back; then the limiter widened to 4/0.5 and the second device of each release stack on VBN, so the kick lets go only with both VR and VBN up | start-up 900 / 691 us at tt, 454 / 1365 us at ff, igen_peak 7.3 / 2.1 (tt), 11.7 / 42 (ff), 1.0 at ss | ss approaches from below: 5887 us at 1.1 V, over the locked 5000 us; VOUT still 24 to 79 % over its final value |
+
+Attempt 1, failures met on the way (runs under the attempt's own folders, schematic netlists):
+- Releases of lvt 0.42/1 let go with VR at about 0.45 V against its 0.65 V at ss 1.1 V; the
+  generator then crept up from about 30 % (start-up 6820 us). Regular 1/20 pairs let go within
+  a few millivolts of VR's level.
+- nfet_01v8 of W 0.42, L 20 stops ngspice at ss ("Pclm = -0.0043 is not positive"): the kit has
+  no usable ss bin at that size, so the release units are W 1.
+- After a correct release at ss 1.1 V the current still fell to 0.43 of its level by 0.5 ms:
+  the old pre-regulator's kick had taken VREG to 1.10 V, and as VREG fell back to 0.84 V, VBP (on
+  the mirror's 1600 um2 of gate) did not follow and the mirror lost its Vsg. A 3 pF capacitor
+  from VREG to VBP cured it in a scratch copy but slowed tt 1.8 V; attempt 2 removes the cause.
+- The kick, fired on EN's edge early in a slow ramp, is not fired again later: a start-up that
+  fires on the loop's level, not on an edge, is what the slow ramps need.
+
+Attempt 2, failures met on the way:
+- The replica first ran from C at four times its size; its own 100 nA drained VREG at the trip
+  and the latch stalled halfway. The replica now runs from KICK at half the size.
+- An lvt output device with the whole supply across it raised the PD current at ff from 572 to
+  784 pA; it is now 0.42/4 with a regular PMOS in its source cut by PDV (575 pA).
+- On the 10 ms ramp at ff, single release devices with a floating detector leaked C (VREG stuck
+  at 0.2 V), a regular replica switch tripped the latch at VREG 0.615 V (17406 us), and the VBN
+  releases cleared KICK at VBN 0.28 V (16374 us); two-device release stacks, an lvt replica
+  switch and no VBN release gave 9536 us.
+- The ss operating point of the AC benches needs ngspice's true-gmin stepping even on the
+  present netlist; with the new block it fell into a kicked state until the Mrd stack's nodes had
+  nodesets.
+
+Attempt 3 shows the two kicks cannot be sized apart. Once the pre-regulator's kick has let go at
+VREG's level, the rail holds only as long as I_b does, so a generator that comes up slowly lets
+VREG sag to 0.6 V and starves itself (with the narrow limiter, start-up took 9 to 15 ms at tt
+and never finished at ss). A kick that keeps igen_peak near 1 at ss, where the limiter's
+diode and the mirror share the lowest rail, comes from below and is too slow, while the same
+sizes overshoot at ff. The next step is a level-sensitive generator kick (fired while VBN is low,
+with no edge), whose current is set relative to the rail, together with a pre-regulator release
+that waits for I_b.
+
+### The least rejection
+With the boost capacitor in place the least rejection over 1 Hz to 1 MHz at 1.1 V is 30.2 dB at
+tt (5.6 kHz), 29.8 dB at ss (4.5 kHz) and 30.5 dB at ff (6.3 kHz), against the 35 dB of row
+psrr_worst (bench psrr, run P1 of the present netlist). The boost was taken out first, as the
+plan asks, to find where the rest goes.
+Without it, pm_preg came back to 69.8 to 74.1 degrees (bench pm_preg at
+tt, ss and ff, 1.1 and 1.8 V, run psrr_noboost) and the rejection at 100 Hz to 62.9 to 66.2 dB,
+but the least rejection over 1 Hz to 1 MHz at 1.1 V was 31.0 dB at ss (4.5 kHz), 31.4 dB at tt
+(5.0 kHz) and 31.8 dB at ff (6.3 kHz), under the 35 dB of row psrr_worst. The same deck at ss,
+with more nodes written, split the path. At 5 kHz VREG follows the pin at -22 dB, VREF at
+-34 dB and VBN, a bias node that should be quiet, at -31 dB (and -24 dB at 100 kHz, far above
+VREG's -53 dB there). Giving the follower its own quiet supply moved the minimum only to 33.4 dB;
+feeding its two bias sinks from a copy of VBN (a diagnostic only) moved it to 43 dB. Both
+start-ups' C nodes followed EN, which is the supply while PD = 0, at -9 dB at 5 kHz and -2.6 dB
+at 100 kHz: their releases hold C only through nanoamp sinks, so above about 10 kHz the 0.2 pF
+coupling capacitor wins, and C reaches VBN through the VBN-gated devices beside it (gate to
+channel and to well). With both start-ups taken out of the same deck the least rejection was
+41.8 dB at 2.8 kHz and VBN sat at -61 dB. Tying the core's deep n-well to VREF instead of VREG
+changed it by 0.4 dB, so the well stays on the rail. The shortfall is the start-ups' coupling
+into VBN, not the rail or the follower, which leave about 7 dB over the row without them (runs in
+a scratch copy of the psrr deck at ss 1.1 V, not kept).
+
+Attempt 1's generator start-up, whose C is held by releases on VR rather than on VBN, gave
+34.9, 34.5 and 35.3 dB at tt, ss and ff without the boost. The brown-out then misses (below),
+so the boost is back, the row is pending and the start-ups' coupling into VBN is the thing to
+remove next: no gate on VBN next to a node that follows EN.
+
+### The brown-out path off the generator's gate: not built
+Without the boost the brown-out takes 7.7 ms at tt and 10.4 to 11.1 ms at ss (runs of attempts 1
+and 2), over the row's 5 ms, so the boost stays until its replacement works. A detector of
+VREG's sag that draws no current while VREG is healthy is the difficult part. A static inverter
+on VDD with VREG as its input conducts at 1.8 V. EN's return edge is only 0.6 V on a brown-out
+at 1.1 V, too small to lift the gate of a switch from the sagged VR (about 0.45 V) by a
+threshold. Holding a switch's gate near VBN so that the edge can lift it far enough needs a path
+into VBN, which puts EN's ripple on VBN, the cause of the low least rejection above. Each was
+worked by hand and none was simulated, so the row brownout is still met by the boost capacitor
+and the item is pending.
+
+### Peak figures and the short wake deck
+The peaks are read against the mean of the window's last 1 ms, as bench op reads a running value,
+because one point can sit on a numerical wiggle (on the runs of the day the two agree to about
+1e-6). Each window is also checked for its started state at its end. The windows are the whole
+run for the supply ramps, PD's fall to the next rise for each wake-up, and the supply's return to
+the end for the brown-out.
+
+The row wake_mc ran the whole wake bench (four wake-ups, 97 ms) on 30 samples at each supply,
+and took most of CI's time. Its deck now holds only the slowest case of every corner run, PD
+high for the minimum PD time and falling over 1 ms, with the same 17.9 ms window after the fall.
+It gave 3269.6 us against the wake bench's 3272.0 us at ss 1.1 V, and 3253.1 against 3246.2 us
+at ss 1.8 V, for 15.1 s of CPU a run instead of 50.0 s (single runs at ss, netlist of version 1
+without the boost). A 14 ms window would have cut the run further but failed the 5 ms
+flatness rule at ss 1.1 V (0.23 % against 0.2 %).
 
 ## Failures and fixes
 
