@@ -44,14 +44,19 @@ so it holds a large margin; the design notes give the mechanism ("Power-down").
 ## Results
 
 Every figure below is from the run `signoff run signoff/baivolt.toml` that `make test` made on a
-clean clone of the present netlists (CI's command, `bash .ci/run`, 28 minutes in all on 8 cores),
-at the corner named. The
+clean clone of the present netlists (CI's command, `bash .ci/run`, CI_MINUTES on an idle 8-core
+machine), at the corner named. The
 netlists are the extracted layouts of bv_igen, bv_su_igen and bv_core (capacitance only) and the
 schematics of bv_preg, bv_su_preg, bv_buf and bv_in (junction areas, estimated wire loads);
 signoff's own table calls such a mix "schematic". That run ends in SIGNOFF OPEN: every row of the
-specification and every project row below is met at tt, ss and ff, all four planted faults are
-caught, and what is open is bv_ctrl, the control block of the digital domain, with its seven
-rows and its logic fault, which are not built yet (`signoff/pending`). Each drawn block's own
+specification and every row met before is met at tt, ss and ff, and all four planted faults are
+caught. What is open (`signoff/pending`) is bv_ctrl, the control block of the digital domain,
+with its seven rows and its logic fault, which are not built yet, and the start-up work of
+version 2: the nine rows on the generator's current, VREG and VOUT after a start-up, a wake-up
+and a brown-out, the least rejection, the detector of VREG's sag and the bounded kick's fault.
+Those rows are printed unmet with their figures below; three attempts at bounded kicks are
+recorded in the design notes ("Start-up without overshoot") and none held every corner, so the
+start-ups are still the ones of the power-down landing. Each drawn block's own
 configuration ends in SIGNOFF PASS. The corners are tt (1.2 V, 27 C, VDDD 1.8 V), ss (1.1 V,
 0 C, resistors and capacitors high, VDDD 1.6 V) and ff (1.8 V, 70 C, low, VDDD 1.95 V). Mismatch
 rows use the sign-off's 100 (tt) or 30 (ss, ff) fixed-seed samples. PD is held at 0 V in every
@@ -85,11 +90,22 @@ bench that is not about power-down.
 | VOUT from 1 ms after PD rises (pd_vout, own row) | at most 10 mV | 0.12 uV | 0.08 uV | 1.6 uV |
 | VREG under 1 % after PD rises (pd) | reported | 1.05 us | 1.57 us | 0.47 us |
 | wake-up after PD falls, slowest of four cases, 1.1 / 1.8 V (wake, own row) | at most 5000 us | 3207 / 3168 us | 3646 / 3510 us | 2799 / 2773 us |
-| the same, 30 samples at ss, 1.1 / 1.8 V (wake_mc, own row) | at most 5000 us, every sample | | 4428 / 4317 us (slowest) | |
+| the slowest wake-up case alone (PD high 100 us, falling over 1 ms), 30 samples at ss, 1.1 / 1.8 V (wake_mc, own row) | at most 5000 us, every sample | | WAKEMC (slowest) | |
 | PD toggled five times, from the last fall (pd_toggle, own row) | at most 5000 us | 2472 us | 2906 us | 2146 us |
 | VOUT through a supply ramp and 0.7 V steps with PD = 1 (pd_supply, own row) | at most 10 mV | 0.17 mV | 0.19 mV | 0.41 mV |
 | supply current 1 ms after each of them (pd_supply_idd, own row) | at most 2000 pA | 41.7 pA | 37.0 pA | 572 pA |
 | brown-out, 0.5 V for 1 ms (brownout, own row) | back within 1 % by 5000 us | 880 us | 828 us | 2149 us |
+| start-up, 100 ms ramp (startup_100ms, own row at ss) | at most 105000 us from the ramp's start | 59734 us | 63422 us | 39444 us |
+| generator's current, peak over final, after the 100 us ramp, 1.1 / 1.8 V (igen_peak, own row, pending) | at most 2 | 85 / 115 | 106 / 145 | 73 / 97 |
+| the same after a wake-up, slowest of four (igen_peak_wake, own row, pending) | at most 2 | 191 / 918 | 177 / 1063 | 179 / 707 |
+| the same after the brown-out (igen_peak_brownout, own row, pending) | at most 2 | 1.0 / 516 | 1.0 / 1.0 | 1.0 / 576 |
+| VREG's peak over its final value after the ramp (vreg_peak, own row, pending) | at most 0.1 V | 0.235 / 0.544 V | 0.172 / 0.543 V | 0.305 / 0.582 V |
+| the same after a wake-up (vreg_peak_wake, own row, pending) | at most 0.1 V | 0.234 / 0.920 V | 0.171 / 0.859 V | 0.305 / 0.990 V |
+| the same after the brown-out (vreg_peak_brownout, own row, pending) | at most 0.1 V | 0.000 / 0.934 V | 0.000 / 0.000 V | 0.000 / 0.990 V |
+| VOUT's peak over its final value after the ramp (overshoot, own row, pending) | at most 10 % | 62 / 73 % | 53 / 74 % | 64 / 76 % |
+| the same after a wake-up (overshoot_wake, own row, pending) | at most 10 % | 63 / 167 % | 48 / 153 % | 79 / 183 % |
+| the same after the brown-out (overshoot_brownout, own row, pending) | at most 10 % | 2.2 / 149 % | 3.2 / 5.6 % | 0.0 / 171 % |
+| least rejection, 1 Hz to 1 MHz, 1.1 V (psrr_worst, own row, pending) | at least 35 dB | 30.2 dB (5.6 kHz) | 29.8 dB (4.5 kHz) | 30.5 dB (6.3 kHz) |
 | PD at VDDD 1.6 V under VDD 1.8 V: current / wake-up (idd_pd_vddd_low, wake_vddd_low, own rows) | 2000 pA / 5000 us | 42.0 pA / 2562 us | 35.4 pA / 2963 us | 571 pA / 2143 us |
 | PD at VDDD 1.95 V over VDD 1.1 V: current / wake-up (idd_pd_vddd_high, wake_vddd_high, own rows) | 2000 pA / 5000 us | 26.5 pA / 2436 us | 21.8 pA / 2888 us | 539 pA / 2014 us |
 | VDDD removed while PD = 1, PD falling over 100 us (wake_vddd_off, own row) | at most 5000 us | 2536 us | 2966 us | 2207 us |
@@ -99,7 +115,12 @@ Spread is sigma over mean of 100 fixed-seed mismatch samples of the op bench at 
 follower's offset included. The generator's current is read at its six unit sinks on VBN. A
 VDD ramp with VDDD at 0 is the start-up bench itself: PD sits at 0 V there, which is what an
 unpowered driver leaves, and a keeper in bv_in holds PD low if the pin floats. The wake-up is
-counted from the start of PD's fall, so the 1 ms edge counts whole. The pre-regulator's phase
+counted from the start of PD's fall, so the 1 ms edge counts whole. Against the plan's target of 1 ms to
+within 1 %, every start-up and wake-up above is 1.9 to 3.6 times too slow: the overshoot's tail,
+the generator's current decaying from twice its level, is the whole of that time (design
+notes, "Start-up without overshoot"). The peaks are read against the mean of the window's
+last 1 ms: the generator's current at the follower's two bias sinks, VREG, and VOUT in percent
+of its final value. At 1.1 V the brown-out fires no kick, so nothing overshoots. The pre-regulator's phase
 margin is about 10 degrees lower than version 1's because of the generator's boost capacitor
 (design notes, "A brown-out: four attempts"); it keeps 14.6 degrees over its limit. The figures not yet met, and the parts not
 yet built, are in `signoff/pending`, which `make test` prints. The four crossings of the ranges
@@ -205,15 +226,16 @@ temperature, before it prints anything. The start-up bench also needs the last 5
 | line | started at {vdd}, moved to 1.1 V, then a 20 ms ramp to 1.8 V | dvref_uv |
 | line_step | started, then supply edges 1.1 to 1.8 to 1.1 V and 1.2 to 1.3 to 1.2 V, each in 1 us and held 4 ms | peak deviation and recovery to 1 % of each edge; recovery_us, the slowest |
 | tc | 0 to 70 C in 5 C steps from the started operating point | tc_ppm (box method) |
-| psrr | AC on the supply, 1 Hz to 1 MHz, referred to the VDD pin | psrr100_db, and at 1, 10 and 100 kHz |
-| startup | 0 to {vdd} in 100 us, 25 ms transient | t_settle_us, last exit from 1 % of the final value |
-| startup_slow | 0 to {vdd} in 10 ms, 30 ms transient | t_settle_us |
+| psrr | AC on the supply, 1 Hz to 1 MHz, referred to the VDD pin | psrr100_db, and at 1, 10 and 100 kHz; psrr_worst_db and psrr_worst_hz, the least rejection over the sweep's points |
+| startup | 0 to {vdd} in 100 us, 25 ms transient | t_settle_us, last exit from 1 % of the final value; igen_peak, vreg_peak_v and overshoot_pct over the run |
+| startup_slow, startup_100ms | 0 to {vdd} in 10 ms (30 ms transient) or 100 ms (130 ms) | t_settle_us and the three peaks |
 | pm_buf, pm_preg | Tian's double injection at VINN or VFB of the open-loop top level | pm_deg, ugf_hz |
 | sat | supply ramp 0 to {vdd} in 100 us, devices listed at the end of a 15 ms transient | sat_margin_vt, mb2_vds_margin_mv, and the listing sat_listing.txt |
 | pd | started, PD up at 8 ms for 4 ms, then down (in 1 ns, or over `pd_fall`) | pd_vout_mv (from 1 ms after PD rises), idd_pd_pa (1 ms, ending 0.1 ms before PD falls), vreg_discharge_us, wake_us |
-| wake | started, then PD high for 100 us (down in 1 ns), 100 us (down over 1 ms), 10 ms (1 ns) and 10 ms (1 ms), each followed by 16 ms low; the started state checked after each | wake time of each case from the start of PD's fall; wake_us, the slowest |
+| wake | started, then PD high for 100 us (down in 1 ns), 100 us (down over 1 ms), 10 ms (1 ns) and 10 ms (1 ms), each followed by 16 ms low; the started state checked after each | wake time of each case from the start of PD's fall; wake_us, the slowest; the three peaks of each case and the worst of the four |
+| wake_min_1ms | started, then PD high for 100 us and falling over 1 ms, 17.9 ms window: the slowest case of the wake bench alone, for the mismatch row | wake_us and the three peaks |
 | pd_toggle | started, PD 200 us high and 200 us low five times, then low for 16 ms | toggle_wake_us, from the last fall |
-| brownout | started, VDD to 0.5 V for 1 ms and back, each edge in 10 us | brownout_us, from the return |
+| brownout | started, VDD to 0.5 V for 1 ms and back, each edge in 10 us | brownout_us, from the return; the three peaks from the return |
 | pd_supply | PD high from the start; a 100 us ramp from 0 V to {vdd}, then to 1.1 V, 1.1 to 1.8 V in 1 us, and back | pd_supply_vout_mv (largest VOUT), pd_supply_idd_pa (largest current, 1 to 1.2 ms after each move) |
 | core_block, igen_block, su_igen_block | each drawn block alone: the core and the generator on a bench rail of 0.85 V, the generator's start-up with EN ramped to {vdd} | core_vref_v, iu_na, su_igen_kick_na |
 | model_check | command: characterisation, the model in Icarus and the whole circuit on the grid, and the core's current 10 % higher | vref_err_uv, lni_err_pct, and the figures behind them |
