@@ -158,7 +158,7 @@ its final value, overshoot VOUT's peak over its final value.
 | present | the power-down landing's kicks | startup 1936 to 2898 us; igen_peak 73 to 145, vreg_peak 0.17 to 0.58 V, overshoot 53 to 76 % after the ramp; up to 1063, 0.99 V and 183 % after a 1 ns wake-up at 1.8 V | (the netlist) |
 | 1 | generator's kick released on VR (regular 1/20 pairs), VBP pulled down only to an lvt diode's drop (0.42/1), VR cleared while PD = 1; old pre-regulator start-up | start-up 741 / 1663 us at tt, 747 / 1420 us at ff, 3274 us at ss 1.1 V; igen_peak 12 to 101 after the ramp, 511 to 581 on 1.8 V wake-ups; least rejection 34.5 to 35.3 dB without the boost | the 10 ms ramp at ss no longer settled (the kick fired on EN's edge at VDD 0.66 to 0.88 V and let go with the loop at 2 to 8 %); the 100 ms ramp at ss not settled at 130 ms; the block row su_igen_kick at 10.3 nA (tt) and 1.27 nA (ss) against 15 nA |
 | 2 | pre-regulator's kick injects a bounded current straight into VREG through a small PMOS mirror, released (latched) by a replica of the error stage against a PMOS from VREG; G no longer pulled; old generator start-up | alone (generator kick taken out) VREG within -21 to +38 mV of its final value in all twelve ramp and wake cases; with the generator, start-up 1701 to 2660 us, wake 2428 to 3159 us, startup_slow 9710 / 9536 us at ss / ff | with the generator's present kick VREG still peaks +0.17 to +0.99 V (I_b follows the generator's overshoot), no better than the present start-up; the latch never re-arms after a brown-out, which did not recover at ff without the boost |
-| 3 | 1 and 2 together, the boost back; then the limiter widened to 4/0.5 and the second device of each release stack on VBN, so the kick lets go only with both VR and VBN up | start-up 900 / 691 us at tt, 454 / 1365 us at ff, igen_peak 7.3 / 2.1 (tt), 11.7 / 42 (ff), 1.0 at ss | ss approaches from below: 5887 us at 1.1 V, over the locked 5000 us; VOUT still 24 to 79 % over its final value |
+| 3 | 1 and 2 together, the boost back; the second device of each release stack on VBN, so the kick lets go only with both VR and VBN up; then seventeen sizings of the limiter, the release stacks and the pre-regulator's kick current | first sizing: start-up 900 / 691 us at tt, 5887 / 3389 us at ss, 454 / 1365 us at ff, igen_peak 7.3 / 2.1, 1.0 / 1.0, 11.7 / 42; best (limiter 8/0.5, stacks of L 2, pre-regulator kick L 20): 2276 / 564, 2299 / 1654, 3960 / 682 us, igen_peak 1.0 / 4.8, 1.0 / 1.0, 1.2 / 4.6, vreg_peak at most 0.24 V, wake 1195 us at ff 1.8 V and 2697 us at ss 1.1 V, startup_slow 10860 / 13296 us | igen_peak and vreg_peak still missed at 1.8 V; VOUT 15 to 39 % over its final value in every sizing; the drawn start-up's layout, the faults and the mismatch rows not redone |
 
 Attempt 1, failures met on the way (runs under the attempt's own folders, schematic netlists):
 - Releases of lvt 0.42/1 let go with VR at about 0.45 V against its 0.65 V at ss 1.1 V; the
@@ -185,6 +185,23 @@ Attempt 2, failures met on the way:
 - The ss operating point of the AC benches needs ngspice's true-gmin stepping even on the
   present netlist; with the new block it fell into a kicked state until the Mrd stack's nodes had
   nodesets.
+
+Attempt 3's sizings (schematic netlists, startup at tt, ss and ff and both supplies; the
+best also on wake and startup_slow) showed three more things.
+- The limiter, an lvt NMOS diode from VBP to VSS, is referred to VSS, but the mirror's Vsg that
+  sets the kick's current is referred to the rail: the running Vsg is 0.46 V at ss, 0.33 V at tt
+  and 0.17 V at ff, so any size lets go below the final current at ss (0.09 to 0.15 of it) and
+  far above it at ff (21 times). A limit referred to the rail, such as a replica of a mirror
+  unit, is the next thing to try.
+- At 1.8 V the current climbs from 1.1 to 2.2 times at the release to 4.6 to 5.6 times within
+  20 us: VBN lifts I_b, I_b lifts VREG, and the boost capacitor lifts VR with it. The boost is
+  a positive path during the start-up as well as the supply-rejection cost of P2.
+- VOUT's overshoot is mostly the follower's. At ss its bias is a fraction of a nanoamp during
+  the start-up, its mirror gate stays near VSS while VOUT slews, and the output sink turns on
+  only after VOUT has passed VREF; the input pair's tail also pulls VREF up through 400 um2 of
+  gate. With the follower fed from a copy of VREF (a diagnostic source, not a design), VREF
+  rose with no overshoot at ss and VOUT still went 15.8 % over. No kick sizing can bring row
+  overshoot under 10 % on its own: the follower's bias has to be up before VOUT is released.
 
 Attempt 3 shows the two kicks cannot be sized apart. Once the pre-regulator's kick has let go at
 VREG's level, the rail holds only as long as I_b does, so a generator that comes up slowly lets
