@@ -15,4 +15,4 @@ localparam real FF_PSRR_DC_DB = 9.181533e+01;  // dB: supply rejection at DC
 localparam real FF_PSRR_POLE_HZ = 5.239852e+00;  // Hz: frequency from which the rejection falls at 20 dB/decade
 localparam real FF_PSRR_HF_DB = 3.054061e+01;  // dB: rejection floor above the pole (the worst over frequency)
 localparam real FF_V_START = 6.899997e-01;  // V: start level: lowest supply that holds Vref within 1 %
-localparam real FF_T_START = 1.949733e-03;  // s: start-up time after the supply crosses V_START (100 us ramp)
+localparam real FF_T_START = 1.951471e-03;  // s: start-up time after the supply crosses V_START (100 us ramp)

@@ -15,4 +15,4 @@ localparam real SS_PSRR_DC_DB = 9.001290e+01;  // dB: supply rejection at DC
 localparam real SS_PSRR_POLE_HZ = 3.393739e+00;  // Hz: frequency from which the rejection falls at 20 dB/decade
 localparam real SS_PSRR_HF_DB = 2.978044e+01;  // dB: rejection floor above the pole (the worst over frequency)
 localparam real SS_V_START = 1.095000e+00;  // V: start level: lowest supply that holds Vref within 1 %
-localparam real SS_T_START = 2.798581e-03;  // s: start-up time after the supply crosses V_START (100 us ramp)
+localparam real SS_T_START = 2.798713e-03;  // s: start-up time after the supply crosses V_START (100 us ramp)

@@ -15,4 +15,4 @@ localparam real TT_PSRR_DC_DB = 9.544673e+01;  // dB: supply rejection at DC
 localparam real TT_PSRR_POLE_HZ = 2.520623e+00;  // Hz: frequency from which the rejection falls at 20 dB/decade
 localparam real TT_PSRR_HF_DB = 3.017904e+01;  // dB: rejection floor above the pole (the worst over frequency)
 localparam real TT_V_START = 7.099998e-01;  // V: start level: lowest supply that holds Vref within 1 %
-localparam real TT_T_START = 2.324450e-03;  // s: start-up time after the supply crosses V_START (100 us ramp)
+localparam real TT_T_START = 2.323781e-03;  // s: start-up time after the supply crosses V_START (100 us ramp)
