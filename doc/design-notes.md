@@ -264,6 +264,24 @@ It gave 3269.6 us against the wake bench's 3272.0 us at ss 1.1 V, and 3253.1 aga
 at ss 1.8 V, for 15.1 s of CPU a run instead of 50.0 s (single runs at ss, netlist of version 1
 without the boost). A 14 ms window would have cut the run further but failed the 5 ms
 flatness rule at ss 1.1 V (0.23 % against 0.2 %).
+PD first rose at 6 ms. In the first clean-clone run one of the 60 samples (ss 1.8 V, sample
+25) still carried 40.3 % more than its running current at that moment, on its start-up's tail,
+and the started-state check refused it, so the row had no figure. PD now rises at 8 ms as in
+the wake bench, and that sample wakes in 3049 us (a rerun of its deck, 26 ms, about 20 s of CPU).
+
+### CI time
+The clean-clone CI run of the power-down landing took 28 minutes, 64 % of its CPU time in the
+row wake_mc. That row now runs the short wake deck (about 20 s a run instead of 50 s), and the
+saturation bench runs with a 10 us step ceiling (25 s instead of 62 s at tt, the same listing at
+tt, ss and ff). The clean-clone run of this landing took CI_MINUTES (CI_CPU of CPU); it is still
+over the plan's 20 minutes. Of its simulations, the 163 runs of op (100 samples at tt for the
+locked row spread, 30 each at ss and ff for the VREG margins) take about 38 % of the CPU time, the
+63 of sat 17 %, the 60 of the short wake deck 13 % and the 36 of startup 10 %; the faults add
+about 5 minutes after the rows. A 10 ms op transient instead of 15 ms would save about an eighth
+of the CPU, but on the slowest sample at ss it reads VREG 2.7 mV higher and VOUT 0.26 mV higher
+than at 15 ms (op tables of the first clean-clone run of this landing), against the few
+millivolts that the worst sample of vreg_margin_mc keeps, so op stays at 15 ms and the budget
+stays pending.
 
 ## Failures and fixes
 
