@@ -44,8 +44,8 @@ so it holds a large margin; the design notes give the mechanism ("Power-down").
 ## Results
 
 Every figure below is from the run `signoff run signoff/baivolt.toml` that `make test` made on a
-clean clone of the present netlists (CI's command, `bash .ci/run`, CI_MINUTES on an idle 8-core
-machine), at the corner named. The
+clean clone of the present netlists (CI's command, `bash .ci/run`, 28.8 minutes on an idle 8-core
+machine, over the plan's 20 minutes), at the corner named. The
 netlists are the extracted layouts of bv_igen, bv_su_igen and bv_core (capacitance only) and the
 schematics of bv_preg, bv_su_preg, bv_buf and bv_in (junction areas, estimated wire loads);
 signoff's own table calls such a mix "schematic". That run ends in SIGNOFF OPEN: every row of the
@@ -66,13 +66,13 @@ bench that is not about power-down.
 |---|---|---|---|---|
 | Vref at VOUT (vref_typ at tt; vref) | 0.29 to 0.31 V at tt; 0.285 to 0.315 V | 0.3010 V | 0.2946 V | 0.3076 V |
 | supply current (idd) | at most 60 nA at tt | 28.97 nA | 22.50 nA | 40.22 nA |
-| Vref change, VDD 1.1 to 1.8 V (line) | at most 2000 uV | 55.0 uV | 101.7 uV | 50.8 uV |
+| Vref change, VDD 1.1 to 1.8 V (line) | at most 2000 uV | 55.0 uV | 100.8 uV | 50.9 uV |
 | rejection at 100 Hz, 1.1 V (psrr) | at least 35 dB; 50 dB at tt (stretch) | 63.4 dB | 61.1 dB | 65.3 dB |
 | temperature coefficient, box, 0 to 70 C (tc) | at most 200 ppm/C; 100 at tt (stretch) | 24.6 ppm/C | 15.1 ppm/C | 26.2 ppm/C |
 | spread, sigma/mean, 100 samples at tt (spread) | at most 1.667 % | 0.62 % | | |
 | start-up, 100 us ramp to 1.1 / 1.8 V (startup) | at most 5000 us | 2391 / 2403 us | 2898 / 2834 us | 1936 / 1988 us |
 | start-up, 30 samples at ss (startup_mc, own row) | at most 5000 us, every sample | | 3698 us (slowest) | |
-| start-up, 10 ms ramp (startup_slow, own row) | at most 15000 us from the ramp's start | | 9965 us | 6768 us |
+| start-up, 10 ms ramp (startup_slow, own row) | at most 15000 us from the ramp's start | | 9965 us | 6746 us |
 | supply edges, 0.7 V and 0.1 V in 1 us (step_recovery, own row) | back within 1 % by 1000 us | 117 us | 139 us | 181 us |
 | largest deviation on a 0.7 V edge, up / down (line_step) | reported | 10.6 / 8.4 mV | 10.2 / 8.3 mV | 11.3 / 8.3 mV |
 | follower phase margin, 1.1 / 1.8 V (pm_buf) | at least 55 deg | 72.4 / 72.5 deg | 73.2 / 73.3 deg | 71.3 / 71.5 deg |
@@ -86,13 +86,13 @@ bench that is not about power-down.
 | Mb2's VDS over 4 VT + 20 mV (mb2_vds, own row) | at least 0 mV | 30.9 mV | 37.7 mV | 18.3 mV |
 | model against transistors, largest Vref difference over the grid (model) | at most 1000 uV | 20.4 uV | 21.9 uV | 34.6 uV |
 | model's ln I term against the transistors, core current +10 % (model_lni, own row) | within 10 % | 0.22 % (circuit 1224, model 1227 uV) | 0.22 % (1109, 1111 uV) | 0.72 % (1416, 1406 uV) |
-| supply current with PD = 1 (idd_pd_tt at tt; idd_pd, own rows) | at most 100 pA at tt; 2000 pA | 28.4 pA | 21.2 pA | 572 pA |
+| supply current with PD = 1 (idd_pd_tt at tt; idd_pd, own rows) | at most 100 pA at tt; 2000 pA | 28.4 pA | 21.0 pA | 572 pA |
 | VOUT from 1 ms after PD rises (pd_vout, own row) | at most 10 mV | 0.12 uV | 0.08 uV | 1.6 uV |
 | VREG under 1 % after PD rises (pd) | reported | 1.05 us | 1.57 us | 0.47 us |
-| wake-up after PD falls, slowest of four cases, 1.1 / 1.8 V (wake, own row) | at most 5000 us | 3207 / 3168 us | 3646 / 3510 us | 2799 / 2773 us |
-| the slowest wake-up case alone (PD high 100 us, falling over 1 ms), 30 samples at ss, 1.1 / 1.8 V (wake_mc, own row) | at most 5000 us, every sample | | WAKEMC (slowest) | |
+| wake-up after PD falls, slowest of four cases, 1.1 / 1.8 V (wake, own row) | at most 5000 us | 3215 / 3163 us | 3647 / 3511 us | 2799 / 2773 us |
+| the slowest wake-up case alone (PD high 100 us, falling over 1 ms), 30 samples at ss, 1.1 / 1.8 V (wake_mc, own row) | at most 5000 us, every sample | | 4425 / 4314 us (slowest) | |
 | PD toggled five times, from the last fall (pd_toggle, own row) | at most 5000 us | 2472 us | 2906 us | 2146 us |
-| VOUT through a supply ramp and 0.7 V steps with PD = 1 (pd_supply, own row) | at most 10 mV | 0.17 mV | 0.19 mV | 0.41 mV |
+| VOUT through a supply ramp and 0.7 V steps with PD = 1 (pd_supply, own row) | at most 10 mV | 0.17 mV | 0.19 mV | 0.43 mV |
 | supply current 1 ms after each of them (pd_supply_idd, own row) | at most 2000 pA | 41.7 pA | 37.0 pA | 572 pA |
 | brown-out, 0.5 V for 1 ms (brownout, own row) | back within 1 % by 5000 us | 880 us | 828 us | 2149 us |
 | start-up, 100 ms ramp (startup_100ms, own row at ss) | at most 105000 us from the ramp's start | 59734 us | 63422 us | 39444 us |
@@ -106,9 +106,9 @@ bench that is not about power-down.
 | the same after a wake-up (overshoot_wake, own row, pending) | at most 10 % | 63 / 167 % | 48 / 153 % | 79 / 183 % |
 | the same after the brown-out (overshoot_brownout, own row, pending) | at most 10 % | 2.2 / 149 % | 3.2 / 5.6 % | 0.0 / 171 % |
 | least rejection, 1 Hz to 1 MHz, 1.1 V (psrr_worst, own row, pending) | at least 35 dB | 30.2 dB (5.6 kHz) | 29.8 dB (4.5 kHz) | 30.5 dB (6.3 kHz) |
-| PD at VDDD 1.6 V under VDD 1.8 V: current / wake-up (idd_pd_vddd_low, wake_vddd_low, own rows) | 2000 pA / 5000 us | 42.0 pA / 2562 us | 35.4 pA / 2963 us | 571 pA / 2143 us |
+| PD at VDDD 1.6 V under VDD 1.8 V: current / wake-up (idd_pd_vddd_low, wake_vddd_low, own rows) | 2000 pA / 5000 us | 42.1 pA / 2559 us | 35.3 pA / 2958 us | 571 pA / 2143 us |
 | PD at VDDD 1.95 V over VDD 1.1 V: current / wake-up (idd_pd_vddd_high, wake_vddd_high, own rows) | 2000 pA / 5000 us | 26.5 pA / 2436 us | 21.8 pA / 2888 us | 539 pA / 2014 us |
-| VDDD removed while PD = 1, PD falling over 100 us (wake_vddd_off, own row) | at most 5000 us | 2536 us | 2966 us | 2207 us |
+| VDDD removed while PD = 1, PD falling over 100 us (wake_vddd_off, own row) | at most 5000 us | 2536 us | 2967 us | 2207 us |
 | area of the drawn blocks, core / generator / its start-up (make layout) | reported | 2909 / 7277 / 595 um2 | | |
 
 Spread is sigma over mean of 100 fixed-seed mismatch samples of the op bench at tt, the
