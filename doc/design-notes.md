@@ -132,7 +132,8 @@ into the rail, about 4 pC or 0.7 V on 6 pF.
 pre-regulator's setpoint I_e = I_b - I_load/k moves with I_b = 4 I_U, and I_U is still high. The
 generator's excess decays through VR: Mrd at moderate inversion gives VR a conductance of the order
 of 10 nS against its 4.6 pF (7.5 pF with the boost), and the loop's own gain stretches that. The
-decay of ibias over final, fitted on the runs of attempt 1 below, has a time constant of about
+decay of ibias over final, fitted on the runs of attempt 1 below (at ss on its variant with 3 pF
+from VREG to VBP), has a time constant of about
 1.5 to 1.7 ms at tt, 1.2 to 1.4 ms at ff and 2.4 to 2.6 ms at ss. VOUT moves about 12.8 mV per
 e-fold of the generator's current, so VOUT is within 4 % 50 us after the edge and then creeps for
 2 to 3 ms: that tail is the start-up time.
@@ -223,8 +224,10 @@ but the least rejection over 1 Hz to 1 MHz at 1.1 V was 31.0 dB at ss (4.5 kHz),
 (5.0 kHz) and 31.8 dB at ff (6.3 kHz), under the 35 dB of row psrr_worst. The same deck at ss,
 with more nodes written, split the path. At 5 kHz VREG follows the pin at -22 dB, VREF at
 -34 dB and VBN, a bias node that should be quiet, at -31 dB (and -24 dB at 100 kHz, far above
-VREG's -53 dB there). Giving the follower its own quiet supply moved the minimum only to 33.4 dB;
-feeding its two bias sinks from a copy of VBN (a diagnostic only) moved it to 43 dB. Both
+VREG's -53 dB there). In copies with the core's deep n-well on VREF (which alone moved the
+minimum by 0.3 dB), giving the follower its own quiet supply moved the minimum only to 33.4 dB,
+and feeding its two bias sinks and the start-ups' XMg gates from fixed copies of VBN's level (a
+diagnostic only) moved it to 43 dB. Both
 start-ups' C nodes followed EN, which is the supply while PD = 0, at -9 dB at 5 kHz and -2.6 dB
 at 100 kHz: their releases hold C only through nanoamp sinks, so above about 10 kHz the 0.2 pF
 coupling capacitor wins, and C reaches VBN through the VBN-gated devices beside it (gate to
