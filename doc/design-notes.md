@@ -120,11 +120,11 @@ up. The kick therefore delivers of the order of 100 pC into each mirror branch: 
 1020 um2 of gate, 2.5 pF below threshold) and VR (Mr and Mrd, 1.75 pF below Mr's threshold and
 4.6 pF above it, plus 2.9 pF of boost) are both driven far above their levels, and the
 generator's current, read at the follower's bias sinks, peaks near 1000 times I_U (920 times at
-tt 1.8 V on the wake bench).
+tt 1.8 V, bench run wake at tt).
 
 **The pre-regulator's kick.** Its XMk (1/2) pulls the pass gate G to VSS for the same 0.1 to
 0.3 ms. Mp (six lvt units of W/L 1/8) then sources tens of microamps into the 6 pF rail, so VREG
-reaches the supply within microseconds (1.77 V at 1.8 V). G's own gate charge (seven 8 um2
+reaches the supply within microseconds (1.77 V at 1.8 V, the same bench run). G's own gate charge (seven 8 um2
 gates, about 0.7 pC at 1.8 V) comes back through Md when the kick lets go and is mirrored six-fold
 into the rail, about 4 pC or 0.7 V on 6 pF.
 
@@ -156,7 +156,7 @@ its final value, overshoot VOUT's peak over its final value.
 
 | attempt | change | what it gave | why it is not in |
 |---|---|---|---|
-| present | the power-down landing's kicks | startup 1936 to 2898 us; igen_peak 73 to 145, vreg_peak 0.17 to 0.58 V, overshoot 53 to 76 % after the ramp; up to 1063, 0.99 V and 183 % after a 1 ns wake-up at 1.8 V | (the netlist) |
+| present | the power-down landing's kicks (figures of the README's clean-clone run) | startup 1936 to 2898 us; igen_peak 73 to 145, vreg_peak 0.17 to 0.58 V, overshoot 53 to 76 % after the ramp; up to 1063, 0.99 V and 183 % after a 1 ns wake-up at 1.8 V | (the netlist) |
 | 1 | generator's kick released on VR (regular 1/20 pairs), VBP pulled down only to an lvt diode's drop (0.42/1), VR cleared while PD = 1; old pre-regulator start-up | start-up 741 / 1663 us at tt, 747 / 1420 us at ff, 3274 us at ss 1.1 V; igen_peak 12 to 101 after the ramp, 511 to 581 on 1.8 V wake-ups; least rejection 34.5 to 35.3 dB without the boost | the 10 ms ramp at ss no longer settled (the kick fired on EN's edge at VDD 0.66 to 0.88 V and let go with the loop at 2 to 8 %); the 100 ms ramp at ss not settled at 130 ms; the block row su_igen_kick at 10.3 nA (tt) and 1.27 nA (ss) against 15 nA |
 | 2 | pre-regulator's kick injects a bounded current straight into VREG through a small PMOS mirror, released (latched) by a replica of the error stage against a PMOS from VREG; G no longer pulled; old generator start-up | alone (generator kick taken out) VREG within -21 to +38 mV of its final value in all twelve ramp and wake cases; with the generator, start-up 1701 to 2660 us, wake 2428 to 3159 us, startup_slow 9710 / 9536 us at ss / ff | with the generator's present kick VREG still peaks +0.17 to +0.99 V (I_b follows the generator's overshoot), no better than the present start-up; the latch never re-arms after a brown-out, which did not recover at ff without the boost |
 | 3 | 1 and 2 together, the boost back; the second device of each release stack on VBN, so the kick lets go only with both VR and VBN up; then seventeen sizings of the limiter, the release stacks and the pre-regulator's kick current | first sizing: start-up 900 / 691 us at tt, 5887 / 3389 us at ss, 454 / 1365 us at ff, igen_peak 7.3 / 2.1, 1.0 / 1.0, 11.7 / 42; best (limiter 8/0.5, stacks of L 2, pre-regulator kick L 20): 2276 / 564, 2299 / 1654, 3960 / 682 us, igen_peak 1.0 / 4.8, 1.0 / 1.0, 1.2 / 4.6, vreg_peak at most 0.24 V, wake 1195 us at ff 1.8 V and 2697 us at ss 1.1 V, startup_slow 10860 / 13296 us | igen_peak and vreg_peak still missed at 1.8 V; VOUT 15 to 39 % over its final value in every sizing; the drawn start-up's layout, the faults and the mismatch rows not redone |
@@ -216,10 +216,10 @@ that waits for I_b.
 ### The least rejection
 With the boost capacitor in place the least rejection over 1 Hz to 1 MHz at 1.1 V is 30.2 dB at
 tt (5.6 kHz), 29.8 dB at ss (4.5 kHz) and 30.5 dB at ff (6.3 kHz), against the 35 dB of row
-psrr_worst (bench psrr, run P1 of the present netlist). The boost was taken out first, as the
+psrr_worst (the README's clean-clone run). The boost was taken out first, as the
 plan asks, to find where the rest goes.
 Without it, pm_preg came back to 69.8 to 74.1 degrees (bench pm_preg at
-tt, ss and ff, 1.1 and 1.8 V, run psrr_noboost) and the rejection at 100 Hz to 62.9 to 66.2 dB,
+tt, ss and ff, 1.1 and 1.8 V, bench runs on the boost-free netlist, not kept) and the rejection at 100 Hz to 62.9 to 66.2 dB,
 but the least rejection over 1 Hz to 1 MHz at 1.1 V was 31.0 dB at ss (4.5 kHz), 31.4 dB at tt
 (5.0 kHz) and 31.8 dB at ff (6.3 kHz), under the 35 dB of row psrr_worst. The same deck at ss,
 with more nodes written, split the path. At 5 kHz VREG follows the pin at -22 dB, VREF at
@@ -288,6 +288,21 @@ millivolts that the worst sample of vreg_margin_mc keeps, so op stays at 15 ms a
 stays pending.
 
 ## Failures and fixes
+
+### The model's start-up time after VR became a port
+The first clean-clone run of this landing failed `[[rebuilt]]`: the committed parameter files
+differed from the ones CI built only in the start-up time, by 0.7 us at tt, and by 1.7 us at
+ff. Bringing VR out as a port of the drawn generator adds its pin to the extraction, which moves
+the start-up bench's settling by that much. The parameters were characterised again and
+committed (make model-params-update), and the second run passed `[[rebuilt]]`; the planted
+fault buf_mirror_width, which had nothing to turn from pass to fail in the first run, was caught
+again.
+
+### VOUT under PD through the supply moves read as a lost prefix
+With the new rows in the configuration, `signoff sim` took pd_supply's 0.17 mV at tt for a
+figure that had lost its unit prefix and left the row unmeasured (bench run pd_supply at tt).
+The figure was checked against its table, and the bench lists pd_supply_vout_mv in
+`as_printed`, as bench pd does for pd_vout_mv.
 
 ### The generator's kick re-armed by supply steps
 With its coupling capacitor moved from VREG to EN, the generator's start-up saw every supply
