@@ -278,7 +278,7 @@ row wake_mc. That row now runs the short wake deck (about 20 s a run instead of 
 saturation bench runs with a 10 us step ceiling (25 s instead of 62 s at tt, the same listing at
 tt, ss and ff). The clean-clone run of this landing took 28.8 minutes (175 minutes of CPU), and the last one 24.5 minutes (147 minutes of CPU); it is still
 over the plan's 20 minutes. The two changes cut about 4100 s of single-run CPU time, about 8
-minutes at 8 cores, yet the run took as long as the last landing's; why is not found yet. Of its simulations, the 163 runs of op (100 samples at tt for the
+minutes at 8 cores, yet the two runs took about as long as the last landing's 28 minutes; why is not found yet. Of its simulations, the 163 runs of op (100 samples at tt for the
 locked row spread, 30 each at ss and ff for the VREG margins) take about 38 % of the CPU time, the
 63 of sat 17 %, the 60 of the short wake deck 13 % and the 36 of startup 10 %; the faults add
 about 5 minutes after the rows. A 10 ms op transient instead of 15 ms would save about an eighth
