@@ -821,6 +821,9 @@ SUPPLY_IDD_AFTER_S = 1e-3     # pd_supply: the current 1 ms after each edge ...
 SUPPLY_IDD_WINDOW_S = 0.2e-3  # ... averaged over 0.2 ms
 BROWNOUT_LOW_V = 0.6      # brownout: the dip is where the supply pin is under this
 BROWNOUT_BEFORE_S = 0.1e-3    # brownout: the started state is read this long before the dip
+RESTART_OFF_V = 0.01      # restart: the supply is lost where the pin is under this
+RESTART_FALL_SHARE = 0.98 # restart: a loss starts where the pin leaves 98 % of its level
+RESTART_CASES = ("0p3ms", "1ms", "5ms")
 
 
 def pd_pulses(times, pd):
@@ -998,6 +1001,63 @@ def bench_brownout():
         figure(name, value)
 
 
+def supply_losses(times, supply):
+    """(fall, off, back) times of each loss of the supply after the first ramp, in time order:
+    fall is the last point at or above 98 % of the level before the pin drops under
+    RESTART_OFF_V, off the first point under it and back the last one, where the return ramp
+    starts. A supply still lost at the end of the table is refused."""
+    level = max(supply)
+    if level <= 0.5:
+        raise BenchError(f"the supply never rises (highest {level:.3f} V)")
+    ramp = [index for index, value in enumerate(supply) if value >= RESTART_FALL_SHARE * level]
+    if not ramp:
+        raise BenchError("the supply never reaches its level")
+    losses = []
+    index = ramp[0]
+    count = len(times)
+    while index < count:
+        if supply[index] < RESTART_OFF_V:
+            off = index
+            while index < count and supply[index] < RESTART_OFF_V:
+                index += 1
+            if index == count:
+                raise BenchError(f"the supply is still lost at the end of the table (from {times[off] * 1e3:g} ms)")
+            fall = off
+            while fall > 0 and supply[fall] < RESTART_FALL_SHARE * level:
+                fall -= 1
+            losses.append((times[fall], times[off], times[index - 1]))
+        index += 1
+    return losses
+
+
+def bench_restart():
+    """Three losses of the supply, each followed by its return: the restart time of each, from the
+    return ramp's start, and the slowest. Each window runs from the ramp's start to the point before
+    the next loss starts, or to the table's end."""
+    path = "restart.dat"
+    table, states, times = state_run(path)
+    losses = supply_losses(times, node_column(table, "vdd_pin", path))
+    if len(losses) != len(RESTART_CASES):
+        raise BenchError(f"{path}: {len(losses)} losses of the supply, expected {len(RESTART_CASES)}")
+    require_started(states[index_at(times, losses[0][0])], f"{path} before the first loss")
+    windows = []
+    for number, (name, (_, off, back)) in enumerate(zip(RESTART_CASES, losses)):
+        if number + 1 < len(losses):
+            end = index_at(times, losses[number + 1][0])
+        else:
+            end = len(times) - 1
+        require_started(states[end], f"{path} after loss {number + 1} ({name})")
+        windows.append((name, off, back, end))
+    vout = node_column(table, "vout", path)
+    slowest = 0.0
+    for name, off, back, end in windows:
+        restart = wake_time(times, vout, back, times[end])
+        figure(f"off_{name}_us", (back - off) * 1e6)
+        figure(f"restart_{name}_us", restart * 1e6)
+        slowest = max(slowest, restart)
+    figure("restart_us", slowest * 1e6)
+
+
 def supply_moves(times, supply):
     """Times at which the supply starts or ends a move: the end of the first ramp from 0 V, then
     the end of each fast edge (supply_edges)."""
@@ -1157,6 +1217,7 @@ BENCHES = {
     "wake_min_1ms": bench_wake_min_1ms,
     "pd_toggle": bench_pd_toggle,
     "brownout": bench_brownout,
+    "restart": bench_restart,
     "pd_supply": bench_pd_supply,
     "noise": bench_noise,
     "idd_blocks": bench_idd_blocks,

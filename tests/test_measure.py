@@ -1150,7 +1150,7 @@ def test_psrr_bench_fails_on_a_garbled_sweep(tmp_path, capsys):
     assert "fields" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("bench", ["startup_100ms", "wake_min_1ms", "psrr"])
+@pytest.mark.parametrize("bench", ["startup_100ms", "wake_min_1ms", "psrr", "restart"])
 def test_new_benches_fail_without_their_tables(tmp_path, capsys, bench):
     cwd = os.getcwd()
     os.chdir(tmp_path)
@@ -1159,3 +1159,82 @@ def test_new_benches_fail_without_their_tables(tmp_path, capsys, bench):
     finally:
         os.chdir(cwd)
     assert "missing" in capsys.readouterr().err
+
+
+# Restarts after a loss of the supply
+
+RESTART_LOSSES = ((8e-3, 0.3e-3), (24.5e-3, 1e-3), (41.7e-3, 5e-3))   # (fall starts, time at 0 V)
+RESTART_EDGE_S = 100e-6
+
+
+def restart_supply(losses=RESTART_LOSSES, level=1.8):
+    """The restart bench's supply: up in 100 us, then each loss falls in 100 us, stays at 0 V and
+    comes back in 100 us."""
+    points = [(0.0, 0.0), (RESTART_EDGE_S, level)]
+    for fall, off in losses:
+        points += [(fall, level), (fall + RESTART_EDGE_S, 0.0), (fall + RESTART_EDGE_S + off, 0.0),
+                   (fall + 2 * RESTART_EDGE_S + off, level)]
+    def supply(time):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v1
+        return level
+    return supply
+
+
+def restart_table(taus, losses=RESTART_LOSSES, stop=63e-3, stuck=None):
+    """A restart table on the ff 70 C running values: VOUT at 0.308 V, at 0 V from half-way down
+    each loss's fall and back with tau from the start of its return ramp; the case numbered stuck (from 0)
+    never comes back."""
+    supply = restart_supply(losses)
+    returns = [fall + RESTART_EDGE_S + off for fall, off in losses]
+    rows = [" time v(vout) v(vdd_pin) v(xdut.vreg) v(xdut.xo.vbn) v(xdut.xo.xsui.kick)"
+            " v(xdut.xo.xsup.kick) ibias"]
+    for time in pd_grid(stop, step=10e-6):
+        vout, state = 0.308, "0.85 0.42 0.001 0.001 1.9e-9"
+        for number, ((fall, _), back, tau) in enumerate(zip(losses, returns, taus)):
+            if time >= fall + RESTART_EDGE_S / 2:
+                if time < back or number == stuck:
+                    vout, state = 0.0, "0.0 0.0 0.0 0.0 1e-15"
+                else:
+                    vout, state = 0.308 * (1.0 - math.exp(-(time - back) / tau)), "0.85 0.42 0.001 0.001 1.9e-9"
+        rows.append(f" {time:.9e} {vout:.9e} {supply(time):.6f} {state}")
+    return "\n".join(rows) + "\n"
+
+
+@pytest.mark.parametrize("taus, slowest", [
+    ((0.6e-3, 0.4e-3, 0.3e-3), 0),
+    ((0.3e-3, 0.4e-3, 0.6e-3), 2),
+])
+def test_restart_known_times_and_the_slowest(tmp_path, capsys, taus, slowest):
+    """VOUT back from 0 V with tau leaves the 1 % band at tau ln 100 after the ramp's start; the
+    pin stands under 10 mV for the time at 0 V and 2 x 0.56 us of the 1.8 V edges."""
+    assert run_bench(tmp_path, "restart", restart_table(taus)) == 0
+    figures = figures_of(capsys.readouterr().out)
+    for name, tau, (_, off) in zip(("0p3ms", "1ms", "5ms"), taus, RESTART_LOSSES):
+        assert figures[f"restart_{name}_us"] == pytest.approx(tau * math.log(100.0) * 1e6, rel=2e-2)
+        assert figures[f"off_{name}_us"] == pytest.approx(off * 1e6, abs=12.0)
+    assert figures["restart_us"] == pytest.approx(taus[slowest] * math.log(100.0) * 1e6, rel=2e-2)
+
+
+def test_restart_that_does_not_come_back_gives_no_figure(tmp_path, capsys):
+    assert run_bench(tmp_path, "restart", restart_table((0.3e-3, 0.3e-3, 0.3e-3), stuck=1)) == 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "after loss 2 (1ms): not a started circuit" in captured.err
+
+
+@pytest.mark.parametrize("losses, stop, message", [
+    (RESTART_LOSSES[:2], 63e-3, "2 losses of the supply, expected 3"),
+    (RESTART_LOSSES, 46e-3, "still lost at the end"),
+])
+def test_restart_refuses_a_missing_or_open_loss(tmp_path, capsys, losses, stop, message):
+    assert run_bench(tmp_path, "restart", restart_table((0.3e-3,) * 3, losses=losses, stop=stop)) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_restart_fails_on_a_garbled_row(tmp_path, capsys):
+    text = restart_table((0.3e-3,) * 3).splitlines()
+    text[100] = text[100].rsplit(" ", 1)[0]
+    assert run_bench(tmp_path, "restart", "\n".join(text) + "\n") == 1
+    assert capsys.readouterr().err != ""
