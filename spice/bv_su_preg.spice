@@ -15,9 +15,19 @@ XMrc2 RC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps
 * clamps, C and KICK held at VSS while powered down
 XMcc C PDV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ zero VDS once started: no current
 XMkc KICK PDV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMcc
+* supply-loss reset: HOLD keeps the running supply's charge once the supply is gone, and RST,
+* an inverter of the supply run from HOLD, clears VBN and EN from it
+XMh HOLD HOLD VDD HOLD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ diode, body on HOLD: blocks once the supply falls; regular Vth: pA back through it, so HOLD lasts for tens of ms
+XCh HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against about 20 fF on RST
+XMrp RST VDD HOLD HOLD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ RST to HOLD once the supply is a threshold under HOLD; weak, so XMrn holds RST down in a dip to 0.5 V
+XMrn RST VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RST at VSS from a supply of about 0.5 V up
+XMcv VBN RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBN's gates keep 0.3 V for tens of ms through XMN1 alone, which shuts both kicks' gates
+XMce EN RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN keeps 0.4 V on its drain junction, which takes that much off the next edge
 * wire loads
 CwC C VSS 2f $ wire load estimate
 CwK KICK VSS 2f $ wire load estimate
 CwR R1 VSS 1f $ wire load estimate
 CwRC RC VSS 1f $ wire load estimate
+CwH HOLD VSS 1f $ wire load estimate
+CwT RST VSS 2f $ wire load estimate
 .ends bv_su_preg
