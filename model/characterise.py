@@ -7,7 +7,8 @@ Runs, with the corner's models ($SIGNOFF_HEADER) and the very cells that the sig
                          pre-regulator and the follower, each on bench sources, on the
                          characterisation grid; the core's current moved by -10 % and +10 %
   benches/psrr.sp        supply rejection of the whole circuit at the corner's supply
-  model/decks/floor.sp   the lowest supply that holds Vref within 1 % (the start level)
+  model/decks/floor.sp   the lowest supply that holds Vref within 1 % on a slow ramp down (the
+                         start level)
   benches/startup.sp     the whole circuit on the 100 us ramp (the start-up time)
 then fits the model's equations (model/baivolt.sv) and writes params/CORNER.svh.
 
@@ -38,6 +39,7 @@ CHAR_SUPPLIES = (1.1, 1.2, 1.45, 1.8)                           # as model/decks
 CURRENT_STEPS = (-0.1, 0.0, 0.1)                                # as model/decks/blocks.sp
 RAIL_TOLERANCE_V = 1e-4   # A's bench rail within this of B's VREG after the relaxation
 FLOOR_BAND = 0.01         # the start level holds VOUT within 1 % of its value at 1.1 V
+FLOOR_RAMP_START_S = 10e-3   # model/decks/floor.sp: the supply starts down here
 RAMP_S = 100e-6           # benches/startup.sp: 0 V to the corner's supply in 100 us
 REJECTION_FIT_TOP_HZ = 1e3   # the rejection's pole is fitted below this frequency
 
@@ -161,22 +163,26 @@ def rejection_run(work, cond):
 
 
 def floor_run(work, cond):
-    """The lowest supply at which the started circuit holds VOUT within 1 % of its 1.1 V value."""
+    """The lowest supply at which the started circuit holds VOUT within 1 % of its 1.1 V value,
+    on the supply's slow ramp down."""
     folder, _ = run_deck("model/decks/floor.sp", work, cond)
     path = os.path.join(folder, "floor.dat")
     table = measure.read_table(path)
     states = measure.rows_as_states(table, path)
-    faults = measure.check_started(states[0], measure.running_values(cond["process"], cond["temp"]))
+    times = measure.column(table, "time", path)
+    start = measure.index_at(times, FLOOR_RAMP_START_S)
+    faults = measure.check_started(states[start], measure.running_values(cond["process"], cond["temp"]))
     if faults:
-        raise CharacteriseError("model/decks/floor.sp: not started at the run's supply: "
+        raise CharacteriseError("model/decks/floor.sp: not started when the ramp down starts: "
                                 + "; ".join(faults))
-    supply = measure.node_column(table, "vdd_pin", path)
-    vout = measure.node_column(table, "vout", path)
+    supply = measure.node_column(table, "vdd_pin", path)[start:]
+    vout = measure.node_column(table, "vout", path)[start:]
     return supply_floor(supply, vout)
 
 
 def supply_floor(supply, vout, band=FLOOR_BAND):
-    """From a sweep of falling supply: the last supply before VOUT leaves band of its 1.1 V value."""
+    """From a falling supply (a slow ramp's points): the last supply before VOUT leaves band of its
+    1.1 V value."""
     if len(supply) < 3 or any(b >= a for a, b in zip(supply, supply[1:])):
         raise CharacteriseError("supply sweep not falling")
     if supply[0] < 1.1 - 1e-3 or supply[-1] > 1.1:
