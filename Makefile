@@ -87,15 +87,17 @@ test: tools layout
 # target only. JOBS=N limits the cores signoff uses. signoff sim judges each row at the corners
 # and samples of its command line, in place of the row's own: the mismatch run at ss and ff and
 # the power-down run judge rows kept to tt (igen_spread on 100 samples, idd_pd_tt) at ss and ff,
-# so a miss there (status 1) does not stop the target. scripts/datasheet.py lists every row
-# missed in its runs, and stops on a miss at a row's own corner or on a run that failed.
+# and the rows held open in signoff/pending miss in the corners, psrr and power-down runs, so a
+# miss there (status 1) does not stop the target. scripts/datasheet.py lists every row missed in
+# its runs, and stops on a miss at a row's own corner that signoff/pending does not hold open, or
+# on a run that failed.
 DATASHEET := signoff sim datasheet/baivolt_datasheet.toml $(if $(JOBS),-j $(JOBS))
 
 datasheet: tools layout
 	$(PYTHON) -m pip install --quiet matplotlib
 	@mkdir -p build/datasheet
-	$(DATASHEET) tc line startup line_step op --corner tt,ss,ff --samples 0 --out build/datasheet/corners | tee build/datasheet/corners.log
-	$(DATASHEET) psrr --corner tt,ss,ff --at vdd=1.1 --samples 0 --out build/datasheet/psrr | tee build/datasheet/psrr.log
+	$(DATASHEET) tc line startup restart line_step op --corner tt,ss,ff --samples 0 --out build/datasheet/corners | tee build/datasheet/corners.log || test $$? -eq 1
+	$(DATASHEET) psrr --corner tt,ss,ff --at vdd=1.1 --samples 0 --out build/datasheet/psrr | tee build/datasheet/psrr.log || test $$? -eq 1
 	$(DATASHEET) noise idd_blocks --corner tt --samples 0 --out build/datasheet/tt | tee build/datasheet/tt.log
 	$(DATASHEET) op --corner tt --samples 100 --seed 1 --out build/datasheet/mismatch | tee build/datasheet/mismatch.log
 	$(DATASHEET) op --corner ss,ff --samples 30 --seed 1 --out build/datasheet/mismatch_ss_ff | tee build/datasheet/mismatch_ss_ff.log || test $$? -eq 1

@@ -42,7 +42,7 @@ PD_MIN_US = 100.0      # the minimum PD time: the wake bench's shortest pulse (p
 # The runs of make datasheet: folder under --out, and the arguments of signoff sim after the
 # configuration (the Makefile's target runs exactly these).
 RUNS = {
-    "corners": "tc line startup line_step op --corner tt,ss,ff --samples 0",
+    "corners": "tc line startup restart line_step op --corner tt,ss,ff --samples 0",
     "psrr": f"psrr --corner tt,ss,ff --at vdd={PSRR_VDD} --samples 0",
     "tt": "noise idd_blocks --corner tt --samples 0",
     "mismatch": f"op --corner tt --samples {SAMPLES} --seed 1",
@@ -318,7 +318,8 @@ def model_section(runs):
         lambda f: f["lni_model_uv"], "uV", "{:.0f}")
     row("Largest supply-current difference, model against transistors", "the same 20 points",
         lambda f: f["idd_err_pct"], "%", "{:.2f}")
-    row("Start level of the model (V_START)", "lowest VDD holding Vref within 1 %, DC sweep",
+    row("Start level of the model (V_START)", "lowest VDD holding Vref within 1 %, VDD ramped down to 0.6 V "
+        "over 60 ms",
         lambda f: f["v_start_v"], "V", "{:.3f}")
     row("Start-up time of the model (T_START)", "from V_START on the 100 us ramp to within 1 %",
         lambda f: f["t_start_us"], "us", "{:.0f}")
@@ -337,6 +338,7 @@ ROW_FIGURES = {
     "vref": ("op", "vref_v"),
     "idd": ("op", "idd_na"),
     "startup": ("startup", "t_settle_us"),
+    "restart": ("restart", "restart_us"),
     "line": ("line", "dvref_uv"),
     "tc": ("tc", "tc_ppm"),
     "psrr": ("psrr", "psrr100_db"),
@@ -354,6 +356,7 @@ ROW_FIGURES = {
 SWEPT = {
     "psrr": ((("vdd", PSRR_VDD),),),
     "startup": tuple((("vdd", vdd),) for vdd in STARTUP_VDD),
+    "restart": tuple((("vdd", vdd),) for vdd in STARTUP_VDD),
     "wake": tuple((("vdd", vdd),) for vdd in WAKE_VDD),
     "pd": ((), (("vdd", "1.8"), ("vddd", "1.6")), (("vdd", "1.1"), ("vddd", "1.95")), (("pd_fall", "100u"),)),
 }
@@ -434,11 +437,13 @@ def misses(out):
     """The rows that signoff judged in the runs and that were not met, from each run's
     spec/table.md: (run, row, limit, worst, unit, where, the row's own corners and samples).
     signoff sim judges every row of a bench at the corners and samples given on its command line,
-    in place of the row's own; a miss at such a point is listed in the datasheet. A miss at one
-    of the row's own corners with its own samples (which the sign-off would fail), a row not in
+    in place of the row's own; a miss at such a point is listed in the datasheet, and so is a miss
+    of a row that signoff/pending holds open, with its figure. A miss at one of the row's own
+    corners with its own samples of any other row (which the sign-off would fail), a row not in
     the configuration, and any status other than met or missed (a run that failed) stop the
-    script."""
+    script. The last field of each is True for a row held open in signoff/pending."""
     names = row_names()
+    pending = pending_rows()
     found = []
     for run in RUNS:
         path = os.path.join(out, run, "spec", "table.md")
@@ -464,11 +469,26 @@ def misses(out):
             corner = re.split(r"[ ,]", where)[0]
             ran = re.search(r"--samples (\d+)", RUNS[run])
             ran = int(ran.group(1)) if ran else 0
-            if (corners is None or corner in corners) and (not samples or samples == ran):
+            own = (corners is None or corner in corners) and (not samples or samples == ran)
+            if own and name not in pending:
                 raise DatasheetError(f"{path}: row {name} missed at {where}, at its own corner and "
                                      f"samples: {status}")
-            found.append((run, name, limit, worst, unit, where, own_text(corners, samples)))
+            found.append((run, name, limit, worst, unit, where, own_text(corners, samples),
+                          own and name in pending))
     return found
+
+
+def pending_rows(path=os.path.join(ROOT, "signoff", "pending")):
+    """The row names that signoff/pending holds open (its keys baivolt:spec:ROW)."""
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path}: missing")
+    rows = set()
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and not fields[0].startswith("#") and fields[0].startswith("baivolt:spec:"):
+                rows.add(fields[0].split(":", 2)[2])
+    return rows
 
 
 # Curves
@@ -774,8 +794,12 @@ def characteristics(runs):
         row(f"Supply rejection at {label}", f"VDD {PSRR_VDD} V, AC, VOUT against the VDD pin", "psrr",
             lambda p, name=name: figure(p, name), "dB", "{:.1f}")
     for vdd in STARTUP_VDD:
-        row(f"Start-up time, to VDD {vdd} V", f"100 us ramp from 0 V to {vdd} V; until VOUT stays within 1 %",
-            "startup", lambda p: figure(p, "t_settle_us"), "us", "{:.0f}", vdd)
+        row(f"Start-up time, to VDD {vdd} V", f"100 us ramp from 0 V to {vdd} V, also after a loss of the "
+            "supply; until VOUT stays within 1 %", "startup", lambda p: figure(p, "t_settle_us"), "us", "{:.0f}", vdd)
+    for vdd in STARTUP_VDD:
+        row(f"Restart time, to VDD {vdd} V", f"VDD at 0 V for 0.3, 1 and 5 ms, then the 100 us ramp to {vdd} V; "
+            "from the ramp's start, slowest of the three", "restart", lambda p: figure(p, "restart_us"), "us",
+            "{:.0f}", vdd)
     row("Largest deviation, 0.7 V supply edge", "1.1 to 1.8 V and back, each edge in 1 us", "line_step",
         lambda p: max(figure(p, "peak_up7_mv"), figure(p, "peak_down7_mv")), "mV", "{:.2f}")
     row("Largest deviation, 0.1 V supply edge", "1.2 to 1.3 V and back, each edge in 1 us", "line_step",
@@ -922,7 +946,18 @@ def generated(runs, rows, checked, samples, missed, pd_rows, pd_checked, wakes, 
         f"at most {wakes['discharge']:.2f} us of it (row VREG discharge). The slowest wake-up after the",
         f"{PD_MIN_US:.0f} us pulses is {wakes['shortest']:.0f} us, and after the 10 ms pulses",
         f"{wakes['longest']:.0f} us (bench wake, every corner, VDD {' and '.join(WAKE_VDD)} V, run power_down).")
-    if missed:
+    open_rows = [miss for miss in missed if miss[-1]]
+    outside = [miss for miss in missed if not miss[-1]]
+    if open_rows:
+        lines += ["## Rows not met", ""]
+        lines += paragraph(
+            "These rows are held open in signoff/pending and were not met in the runs of make datasheet",
+            "(each run's spec/table.md): the worst figure of each run that judged them.")
+        lines += markdown_table(("run", "row", "its own corners", "limit", "figure", "where"), [
+            (run, name, own, f"{limit} {unit}".strip(), f"{worst} {unit}".strip(), where)
+            for run, name, limit, worst, unit, where, own, _ in open_rows])
+        lines += [""]
+    if outside:
         lines += ["## Rows judged outside their own corners", ""]
         lines += paragraph(
             "signoff sim judges every row of the benches it runs at the corners and samples of its",
@@ -931,7 +966,7 @@ def generated(runs, rows, checked, samples, missed, pd_rows, pd_checked, wakes, 
             "at their own corners the sign-off judges them.")
         lines += markdown_table(("run", "row", "its own corners", "limit", "figure", "where"), [
             (run, name, own, f"{limit} {unit}".strip(), f"{worst} {unit}".strip(), where)
-            for run, name, limit, worst, unit, where, own in missed])
+            for run, name, limit, worst, unit, where, own, _ in outside])
     lines += ["", "## Output noise (.noise, tt)", ""]
     lines += paragraph(
         "From ngspice's small-signal noise analysis (`.noise`) of the whole circuit at its started",

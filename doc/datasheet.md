@@ -40,7 +40,9 @@ The pre-regulator (bv_preg), its start-up (bv_su_preg) and the follower (bv_buf)
 generator (bv_igen) sits on VREG, its start-up (bv_su_igen) on EN, which follows VDD while PD = 0,
 and the core (bv_core) carries the generator's currents IC1 and IC2 (its deep n-well on VREG), so
 the supply reaches the core only through the pre-regulator's rejection. Each start-up is off once
-the circuit runs. The power-down input (bv_in) sits on VDD: a regular-threshold inverter reads PD and
+the circuit runs. While the supply is gone, a reset in bv_su_preg clears VBN and EN from charge
+it held, so a supply ramp that follows a loss of the supply starts the circuit as a ramp from rest
+does. The power-down input (bv_in) sits on VDD: a regular-threshold inverter reads PD and
 gives PDV and EN to every block, and a weak keeper holds PD low while its driver is unpowered. The
 core, the generator and its start-up are drawn and simulated from their extracted layouts
 (capacitance only); the other four blocks are simulated from their schematics.
@@ -49,7 +51,7 @@ core, the generator and its start-up are drawn and simulated from their extracte
 
 | pin | direction | range | what to connect |
 |---|---|---|---|
-| VDD | supply input | 1.1 to 1.8 V | the always-on supply; the benches drive it through 10 ohm and 5 nH, from a 100 us or a 10 ms ramp, and with 1 us edges of up to 0.7 V |
+| VDD | supply input | 1.1 to 1.8 V | the always-on supply; the benches drive it through 10 ohm and 5 nH, from a 100 us or a 10 ms ramp (the 100 us ramp also after 0.3 to 5 ms at 0 V), and with 1 us edges of up to 0.7 V |
 | VSS | ground | 0 V | ground and substrate |
 | VOUT | output | about 0.30 V (the specification's 0.285 to 0.315 V over the corners; the electrical characteristics give it without and with mismatch); VSS while PD = 1 | 5 pF to VSS, the load of every bench and of the follower's phase-margin row; gate inputs only: no DC load was characterised |
 | PD | input | 0 or VDDD (1.6 to 1.95 V), independent of VDD: above or below it | the chip's power-down, from a driver on the digital rail VDDD; 1 powers the reference down, 0 runs it; held high at least the minimum PD time (100 us); with VDDD absent PD reads 0 (a keeper pulls it low), so the reference runs |
@@ -65,24 +67,26 @@ temperature unless its conditions say otherwise. VOUT drives 5 pF and the supply
 ohm and 5 nH. Every bench checks that the circuit has started before it prints a figure. View of
 every figure: bv_igen, bv_su_igen, bv_core extracted (C); bv_in, bv_preg, bv_su_preg, bv_buf
 schematic. The run of each figure is named in the last column and its command is listed at the end;
-24 of these figures are also rows that signoff judged in the same runs, and equal them
+30 of these figures are also rows that signoff judged in the same runs, and equal them
 (spec/values.csv).
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
 | Output voltage, Vref at VOUT, nominal (mismatch excluded) | 100 us ramp from 0 V; mean of the last 1 ms of 15 ms; no mismatch | 0.2946 (ss) | 0.3010 | 0.3076 (ff) | V | corners |
-| Output voltage, Vref at VOUT, with mismatch (3 sigma) | as above; mean -/+ 3 sigma of the fixed-seed samples (seed 1) at each corner, 100 at tt, 30 at ss and ff; follower's offset included; typical: the samples' mean at tt | 0.2890 (ss) | 0.3010 | 0.3123 (ff) | V | mismatch (tt), mismatch_ss_ff (ss, ff) |
-| Supply current, whole circuit | as above, from the supply | 22.50 (ss) | 28.97 | 40.22 (ff) | nA | corners |
-| Temperature coefficient, box method | 0 to 70 C in 5 C steps, operating points | 15.1 (ss) | 24.6 | 26.2 (ff) | ppm/C | corners |
-| Vref change over VDD | VDD ramped 1.1 to 1.8 V in 20 ms, then held 2 ms; greatest less least VOUT | 50.8 (ff) | 55.0 | 101.7 (ss) | uV | corners |
+| Output voltage, Vref at VOUT, with mismatch (3 sigma) | as above; mean -/+ 3 sigma of the fixed-seed samples (seed 1) at each corner, 100 at tt, 30 at ss and ff; follower's offset included; typical: the samples' mean at tt | 0.2893 (ss) | 0.3008 | 0.3119 (ff) | V | mismatch (tt), mismatch_ss_ff (ss, ff) |
+| Supply current, whole circuit | as above, from the supply | 22.48 (ss) | 28.95 | 40.17 (ff) | nA | corners |
+| Temperature coefficient, box method | 0 to 70 C in 5 C steps, operating points | 15.1 (ss) | 24.7 | 26.3 (ff) | ppm/C | corners |
+| Vref change over VDD | VDD ramped 1.1 to 1.8 V in 20 ms, then held 2 ms; greatest less least VOUT | 50.9 (ff) | 55.3 | 100.8 (ss) | uV | corners |
 | Supply rejection at 100 Hz | VDD 1.1 V, AC, VOUT against the VDD pin | 61.1 (ss) | 63.4 | 65.3 (ff) | dB | psrr |
 | Supply rejection at 1 kHz | VDD 1.1 V, AC, VOUT against the VDD pin | 41.7 (ss) | 43.4 | 45.1 (ff) | dB | psrr |
 | Supply rejection at 10 kHz | VDD 1.1 V, AC, VOUT against the VDD pin | 32.1 (ff) | 32.6 | 33.2 (ss) | dB | psrr |
-| Supply rejection at 100 kHz | VDD 1.1 V, AC, VOUT against the VDD pin | 59.5 (ff) | 62.0 | 64.4 (ss) | dB | psrr |
-| Start-up time, to VDD 1.1 V | 100 us ramp from 0 V to 1.1 V; until VOUT stays within 1 % | 1936 (ff) | 2391 | 2898 (ss) | us | corners |
-| Start-up time, to VDD 1.8 V | 100 us ramp from 0 V to 1.8 V; until VOUT stays within 1 % | 1988 (ff) | 2403 | 2834 (ss) | us | corners |
-| Largest deviation, 0.7 V supply edge | 1.1 to 1.8 V and back, each edge in 1 us | 10.20 (ss) | 10.64 | 11.29 (ff) | mV | corners |
-| Largest deviation, 0.1 V supply edge | 1.2 to 1.3 V and back, each edge in 1 us | 2.06 (ff) | 2.09 | 2.27 (ss) | mV | corners |
+| Supply rejection at 100 kHz | VDD 1.1 V, AC, VOUT against the VDD pin | 59.5 (ff) | 62.1 | 64.4 (ss) | dB | psrr |
+| Start-up time, to VDD 1.1 V | 100 us ramp from 0 V to 1.1 V, also after a loss of the supply; until VOUT stays within 1 % | 1939 (ff) | 2391 | 2895 (ss) | us | corners |
+| Start-up time, to VDD 1.8 V | 100 us ramp from 0 V to 1.8 V, also after a loss of the supply; until VOUT stays within 1 % | 1992 (ff) | 2406 | 2837 (ss) | us | corners |
+| Restart time, to VDD 1.1 V | VDD at 0 V for 0.3, 1 and 5 ms, then the 100 us ramp to 1.1 V; from the ramp's start, slowest of the three | 2011 (ff) | 2485 | 2979 (ss) | us | corners |
+| Restart time, to VDD 1.8 V | VDD at 0 V for 0.3, 1 and 5 ms, then the 100 us ramp to 1.8 V; from the ramp's start, slowest of the three | 2039 (ff) | 2469 | 2912 (ss) | us | corners |
+| Largest deviation, 0.7 V supply edge | 1.1 to 1.8 V and back, each edge in 1 us | 10.51 (ss) | 10.63 | 11.20 (ff) | mV | corners |
+| Largest deviation, 0.1 V supply edge | 1.2 to 1.3 V and back, each edge in 1 us | 2.03 (ff) | 2.11 | 2.28 (ss) | mV | corners |
 | Recovery after a supply edge | back within 1 % of VOUT before the edge, slowest of four | 117 (tt) | 117 | 181 (ff) | us | corners |
 
 The nominal row is the circuit without mismatch at each corner; the row with mismatch takes the mean
@@ -97,13 +101,13 @@ bv_buf schematic). The follower's offset is included. The nominal is the op benc
 | samples | 100 | 30 | 30 |  |
 | run | mismatch | mismatch_ss_ff | mismatch_ss_ff |  |
 | nominal, no mismatch (run corners) | 0.3010 | 0.2946 | 0.3076 | V |
-| mean of the samples | 0.3010 | 0.2943 | 0.3073 | V |
-| least sample | 0.2966 | 0.2902 | 0.3034 | V |
-| greatest sample | 0.3057 | 0.2975 | 0.3104 | V |
-| sigma / mean | 0.61 | 0.60 | 0.55 | % |
-| 3 sigma | 5.55 | 5.28 | 5.06 | mV |
-| mean - 3 sigma | 0.2955 | 0.2890 | 0.3022 | V |
-| mean + 3 sigma | 0.3066 | 0.2996 | 0.3123 | V |
+| mean of the samples | 0.3008 | 0.2941 | 0.3071 | V |
+| least sample | 0.2966 | 0.2917 | 0.3046 | V |
+| greatest sample | 0.3042 | 0.2973 | 0.3100 | V |
+| sigma / mean | 0.55 | 0.55 | 0.52 | % |
+| 3 sigma | 4.98 | 4.87 | 4.77 | mV |
+| mean - 3 sigma | 0.2958 | 0.2893 | 0.3023 | V |
+| mean + 3 sigma | 0.3057 | 0.2990 | 0.3119 | V |
 
 ## Power-down
 
@@ -118,19 +122,34 @@ rows that signoff judged in the same run, and equal them (spec/values.csv).
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| Supply current, PD = 1 | PD at the corner's VDDD; PD high 4 ms; mean over 1 ms, ending 0.1 ms before PD falls | 21.2 (ss) | 28.4 | 572.1 (ff) | pA | power_down |
-| Supply current, PD = 1, PD under VDD | VDDD 1.6 V, VDD 1.8 V; PD high 4 ms; mean over 1 ms, ending 0.1 ms before PD falls | 35.4 (ss) | 42.0 | 571.4 (ff) | pA | power_down |
-| Supply current, PD = 1, PD over VDD | VDDD 1.95 V, VDD 1.1 V; PD high 4 ms; mean over 1 ms, ending 0.1 ms before PD falls | 21.8 (ss) | 26.5 | 539.5 (ff) | pA | power_down |
-| VOUT while powered down | largest VOUT from 1 ms after PD rises until it falls | 0.08 (ss) | 0.12 | 1.57 (ff) | uV | power_down |
-| VREG discharge | from PD's rise until VREG is under 1 % of its running level | 0.47 (ff) | 1.05 | 1.57 (ss) | us | power_down |
+| Supply current, PD = 1 | PD at the corner's VDDD; PD high 4 ms; mean over 1 ms, ending 0.1 ms before PD falls | 22.2 (ss) | 29.4 | 574.1 (ff) | pA | power_down |
+| Supply current, PD = 1, PD under VDD | VDDD 1.6 V, VDD 1.8 V; PD high 4 ms; mean over 1 ms, ending 0.1 ms before PD falls | 39.1 (ss) | 45.4 | 573.3 (ff) | pA | power_down |
+| Supply current, PD = 1, PD over VDD | VDDD 1.95 V, VDD 1.1 V; PD high 4 ms; mean over 1 ms, ending 0.1 ms before PD falls | 22.9 (ss) | 27.5 | 540.8 (ff) | pA | power_down |
+| VOUT while powered down | largest VOUT from 1 ms after PD rises until it falls | 0.08 (ss) | 0.12 | 1.71 (ff) | uV | power_down |
+| VREG discharge | from PD's rise until VREG is under 1 % of its running level | 0.45 (ff) | 1.05 | 1.54 (ss) | us | power_down |
 | Minimum PD time | PD high at least this long before it falls; the wake bench's shortest pulse at every corner and supply | 100 |  |  | us | power_down |
-| Wake-up time, VDD 1.1 V | from PD's fall, VDD steady, until VOUT stays within 1 %; slowest of PD high 100 us or 10 ms, falling in 1 ns or 1 ms | 2799 (ff) | 3207 | 3646 (ss) | us | power_down |
-| Wake-up time, VDD 1.8 V | from PD's fall, VDD steady, until VOUT stays within 1 %; slowest of PD high 100 us or 10 ms, falling in 1 ns or 1 ms | 2773 (ff) | 3168 | 3510 (ss) | us | power_down |
-| Wake-up time, VDDD removed | PD falls with the digital rail over 100 us, after 4 ms high; until VOUT stays within 1 % | 2207 (ff) | 2536 | 2966 (ss) | us | power_down |
+| Wake-up time, VDD 1.1 V | from PD's fall, VDD steady, until VOUT stays within 1 %; slowest of PD high 100 us or 10 ms, falling in 1 ns or 1 ms | 2801 (ff) | 3216 | 3652 (ss) | us | power_down |
+| Wake-up time, VDD 1.8 V | from PD's fall, VDD steady, until VOUT stays within 1 %; slowest of PD high 100 us or 10 ms, falling in 1 ns or 1 ms | 2779 (ff) | 3165 | 3521 (ss) | us | power_down |
+| Wake-up time, VDDD removed | PD falls with the digital rail over 100 us, after 4 ms high; until VOUT stays within 1 % | 2210 (ff) | 2537 | 2969 (ss) | us | power_down |
 
-The minimum PD time of 100 us is for the chip's control to hold; VREG discharges in at most 1.57 us
-of it (row VREG discharge). The slowest wake-up after the 100 us pulses is 3646 us, and after the 10
-ms pulses 3626 us (bench wake, every corner, VDD 1.1 and 1.8 V, run power_down).
+The minimum PD time of 100 us is for the chip's control to hold; VREG discharges in at most 1.54 us
+of it (row VREG discharge). The slowest wake-up after the 100 us pulses is 3652 us, and after the 10
+ms pulses 3632 us (bench wake, every corner, VDD 1.1 and 1.8 V, run power_down).
+
+## Rows not met
+
+These rows are held open in signoff/pending and were not met in the runs of make datasheet (each
+run's spec/table.md): the worst figure of each run that judged them.
+
+| run | row | its own corners | limit | figure | where |
+|---|---|---|---|---|---|
+| corners | igen_peak | every corner | at most 2 | 144.84 | ss vdd=1.8 |
+| corners | vreg_peak | every corner | at most 0.1 V | 0.58228 V | ff vdd=1.8 |
+| corners | overshoot | every corner | at most 10 % | 75.843 % | ff vdd=1.8 |
+| psrr | psrr_worst | every corner | at least 35 dB | 29.783 dB | ss vdd=1.1 |
+| power_down | igen_peak_wake | every corner | at most 2 | 1062.3 | ss vdd=1.8 |
+| power_down | vreg_peak_wake | every corner | at most 0.1 V | 0.99001 V | ff vdd=1.8 |
+| power_down | overshoot_wake | every corner | at most 10 % | 182.85 % | ff vdd=1.8 |
 
 ## Rows judged outside their own corners
 
@@ -141,7 +160,7 @@ sign-off judges them.
 
 | run | row | its own corners | limit | figure | where |
 |---|---|---|---|---|---|
-| power_down | idd_pd_tt | tt | at most 100 pA | 572.12 pA | ff |
+| power_down | idd_pd_tt | tt | at most 100 pA | 574.06 pA | ff |
 
 ## Output noise (.noise, tt)
 
@@ -154,7 +173,7 @@ integrated over the band, and agrees with ngspice's own integral of the same ban
 |---|---|---|
 | output spectral density at 1 Hz | 5369 | nV/sqrt(Hz) |
 | output spectral density at 100 Hz | 1899 | nV/sqrt(Hz) |
-| output spectral density at 10 kHz | 378 | nV/sqrt(Hz) |
+| output spectral density at 10 kHz | 377 | nV/sqrt(Hz) |
 | integrated output noise, 0.1 to 10 Hz | 12.56 | uV rms |
 
 ## Supply current by block (tt)
@@ -163,19 +182,19 @@ The current in each block's ground, through a 0 V ammeter in its VSS, as the mea
 of a 15 ms run after a 100 us ramp, at tt 1.2 V 27 C (bench idd_blocks, run tt; view: bv_igen,
 bv_su_igen, bv_core extracted (C); bv_in, bv_preg, bv_su_preg, bv_buf schematic). The blocks on VREG
 draw their current through the pre-regulator's pass device, which the pre-regulator's own line
-leaves out. The blocks sum to the supply's current (they differ by 6.1e-05 % of it; the bench fails
+leaves out. The blocks sum to the supply's current (they differ by 3.7e-05 % of it; the bench fails
 beyond 1 %).
 
 | block | what | current (nA) | share |
 |---|---|---|---|
 | bv_in | power-down input: PD's inverter, EN and PDV, and PD's keeper, on VDD | 0.0038 | 0.01 % |
-| bv_preg | pre-regulator's error stage and bias sink, on VDD | 8.6721 | 29.94 % |
-| bv_su_preg | pre-regulator start-up, on VDD | 0.0033 | 0.01 % |
-| bv_igen | current generator, on VREG | 4.2096 | 14.53 % |
+| bv_preg | pre-regulator's error stage and bias sink, on VDD | 8.6647 | 29.93 % |
+| bv_su_preg | pre-regulator start-up, on VDD | 0.0062 | 0.02 % |
+| bv_igen | current generator, on VREG | 4.2065 | 14.53 % |
 | bv_su_igen | generator start-up, on EN (VDD while PD = 0) | 0.0035 | 0.01 % |
-| bv_core | threshold-difference core, fed by the generator's IC1 and IC2 | 2.8119 | 9.71 % |
-| bv_buf | follower with its bias, on VDD | 13.2634 | 45.79 % |
-| total | from the supply | 28.9675 | 100 % |
+| bv_core | threshold-difference core, fed by the generator's IC1 and IC2 | 2.8104 | 9.71 % |
+| bv_buf | follower with its bias, on VDD | 13.2522 | 45.78 % |
+| total | from the supply | 28.9472 | 100 % |
 
 ## Area
 
@@ -198,12 +217,12 @@ tt, ss and ff (run model).
 
 | figure | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| Largest Vref difference, model against transistors (row model: at most 1000 uV) | 20 points: 1.1, 1.35, 1.6, 1.8 V at 0, 15, 35, 55, 70 C | 20.4 (tt) | 20.4 | 34.6 (ff) | uV |
+| Largest Vref difference, model against transistors (row model: at most 1000 uV) | 20 points: 1.1, 1.35, 1.6, 1.8 V at 0, 15, 35, 55, 70 C | 29.4 (tt) | 29.4 | 41.9 (ff) | uV |
 | Vref change for 10 % more core current, transistors | corner's VDD and temperature | 1109 (ss) | 1224 | 1416 (ff) | uV |
-| The same, the model's ln I term | corner's VDD and temperature | 1111 (ss) | 1227 | 1406 (ff) | uV |
-| Largest supply-current difference, model against transistors | the same 20 points | 0.35 (tt) | 0.35 | 0.44 (ff) | % |
-| Start level of the model (V_START) | lowest VDD holding Vref within 1 %, DC sweep | 0.690 (ff) | 0.710 | 1.095 (ss) | V |
-| Start-up time of the model (T_START) | from V_START on the 100 us ramp to within 1 % | 1950 (ff) | 2324 | 2799 (ss) | us |
+| The same, the model's ln I term | corner's VDD and temperature | 1112 (ss) | 1227 | 1406 (ff) | uV |
+| Largest supply-current difference, model against transistors | the same 20 points | 0.44 (tt) | 0.44 | 0.54 (ff) | % |
+| Start level of the model (V_START) | lowest VDD holding Vref within 1 %, VDD ramped down to 0.6 V over 60 ms | 0.686 (ff) | 0.720 | 0.794 (ss) | V |
+| Start-up time of the model (T_START) | from V_START on the 100 us ramp to within 1 % | 1954 (ff) | 2320 | 2823 (ss) | us |
 
 ## Curves
 
@@ -243,7 +262,7 @@ The runs of make datasheet:
 
 | run | command |
 |---|---|
-| corners | `signoff sim datasheet/baivolt_datasheet.toml tc line startup line_step op --corner tt,ss,ff --samples 0 --out build/datasheet/corners` |
+| corners | `signoff sim datasheet/baivolt_datasheet.toml tc line startup restart line_step op --corner tt,ss,ff --samples 0 --out build/datasheet/corners` |
 | psrr | `signoff sim datasheet/baivolt_datasheet.toml psrr --corner tt,ss,ff --at vdd=1.1 --samples 0 --out build/datasheet/psrr` |
 | tt | `signoff sim datasheet/baivolt_datasheet.toml noise idd_blocks --corner tt --samples 0 --out build/datasheet/tt` |
 | mismatch | `signoff sim datasheet/baivolt_datasheet.toml op --corner tt --samples 100 --seed 1 --out build/datasheet/mismatch` |
