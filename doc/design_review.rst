@@ -5,7 +5,8 @@ This table keeps the findings of the reviews of Baivolt: R1 to R6 from the revie
 S1 and S2 from the second review of the plan, L1 to L5 from the review of the first whole
 circuit, D1 to D5 from the review of the drawn core, the model and the datasheet, V1 to V13
 from the reviews of the plan of version 2, and P1 to P3 and W1 to W5 from the review of the
-power-down landing and of the start-up plan. Each line gives the failing case, its severity, the
+power-down landing and of the start-up plan, and E1 and E2, found later in runs of the circuit.
+Each line gives the failing case, its severity, the
 fix (or the reason for none) and the row, bench check, fault or run that covers it. V5 and V7
 to V13 belong to the curvature correction and the trims, which are not built yet; their lines
 say so. Rows are those of ``signoff/baivolt.toml``
@@ -273,6 +274,16 @@ and its included limits; faults are its ``[[fault]]`` entries.
      - medium
      - rows on the generator's peak current and on VREG's peak beside the VOUT row
      - rows igen_peak, vreg_peak and overshoot with their _wake and _brownout rows (pending), with known-answer tests of the peak measurement in tests/test_measure.py
+   * - E1
+     - a 100 us ramp after 0.3 to 5 ms at 0 V: VBN and EN keep 0.3 and 0.4 V, neither kick fires, VOUT 68 % low at 5 ms (ss 1.1 V)
+     - high
+     - a supply-loss reset in bv_su_preg clears VBN and EN from held charge
+     - row restart at every corner, 1.1 and 1.8 V
+   * - E2
+     - the model's start level at ss, 1.095 V, was a DC sweep's jump to another solution, not the circuit's floor
+     - low
+     - the start level read on a 60 ms ramp down: 0.794 V at ss
+     - ``[[rebuilt]]`` on model/params; the datasheet's model table
    * - smaller
      - Mb2's drain-source voltage is one cell's output, to be kept at 4 VT + 20 mV or more
      - medium

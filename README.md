@@ -7,7 +7,9 @@ rail, VREG, near 0.85 V. That rail powers an Oguey-type current generator and a 
 stacked threshold-difference cells (nfet_01v8 against nfet_01v8_lvt), so the supply reaches the
 core only through the pre-regulator's rejection. A PMOS-input five-transistor OTA on the supply
 follows the core's output and drives the load. Each of the two loops has its own start-up, which
-is off once the circuit runs. A power-down pin, PD, driven from the chip's digital rail, turns
+is off once the circuit runs. While the supply is gone, a reset in the pre-regulator's start-up
+clears VBN and EN from charge it held, so a supply ramp after a short loss of the supply starts
+the circuit as a ramp from rest does. A power-down pin, PD, driven from the chip's digital rail, turns
 the whole reference off; it reads 0 while that rail is absent, so the reference runs by default.
 
 ```
@@ -236,6 +238,7 @@ temperature, before it prints anything. The start-up bench also needs the last 5
 | wake_min_1ms | started, then PD high for 100 us and falling over 1 ms, 17.9 ms window: the slowest case of the wake bench alone, for the mismatch row | wake_us and the three peaks |
 | pd_toggle | started, PD 200 us high and 200 us low five times, then low for 16 ms | toggle_wake_us, from the last fall |
 | brownout | started, VDD to 0.5 V for 1 ms and back, each edge in 10 us | brownout_us, from the return; the three peaks from the return |
+| restart | started, then VDD to 0 V in 100 us for 0.3, 1 and 5 ms, each time back on the 100 us ramp and followed 16 ms | restart time of each loss from the ramp's start (last exit from 1 %), and the time under 10 mV; restart_us, the slowest |
 | pd_supply | PD high from the start; a 100 us ramp from 0 V to {vdd}, then to 1.1 V, 1.1 to 1.8 V in 1 us, and back | pd_supply_vout_mv (largest VOUT), pd_supply_idd_pa (largest current, 1 to 1.2 ms after each move) |
 | core_block, igen_block, su_igen_block | each drawn block alone: the core and the generator on a bench rail of 0.85 V, the generator's start-up with EN ramped to {vdd} | core_vref_v, iu_na, su_igen_kick_na |
 | model_check | command: characterisation, the model in Icarus and the whole circuit on the grid, and the core's current 10 % higher | vref_err_uv, lni_err_pct, and the figures behind them |

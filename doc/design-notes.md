@@ -289,6 +289,73 @@ stays pending.
 
 ## Failures and fixes
 
+### A restart after a short loss of the supply
+A supply that fell to 0 V for a short time and came back on the 100 us ramp did not start the
+circuit at ss 1.1 V. Bench restart (started, then the supply to 0 V in 100 us for 0.3, 1 and
+5 ms, each time back on the 100 us ramp with 16 ms running) on the power-down landing's netlist
+gave no figure at ss 1.1 V: 16 ms after the 0.3 ms loss VOUT was 0.2835 V and the generator's
+current 0.22 nA against 1.02 nA. At tt 1.1 V the window's last 5 ms still moved by 5.0 mV. At
+1.8 V and at ff it restarted in 2063 to 2979 us (bench runs restart at tt, ss and ff, 1.1 and
+1.8 V). Every start-up bench began with every node at 0 V, and the brown-out bench dips only to
+0.5 V, where VREG and the generator keep running, so none of them showed it.
+
+The cause is the charge the nodes keep while the supply is gone. VBN's gates discharge only
+through XMN1 in weak inversion, so VBN was still at 0.33 V at the end of the 0.3 ms loss (ss 1.1
+V, bench run restart), and EN kept 0.43 V on its drain junction. On the return EN rose by only
+0.67 V, both C nodes reached 0.60 V, and with 0.33 V on the gates of XMg the kicks rose to 6 mV:
+neither loop was kicked, and the circuit crept back through its own loop.
+
+A first cut discharged VBN and EN through lvt PMOS devices with their gates on the supply (VBN
+W 8 L 0.5, EN W 1 L 8). Their source is the node they discharge, so they fade in weak inversion
+too: VBN came down to 0.17 V and EN to 0.26 V, C reached 0.64 V, and XMg, with its body 0.5 V
+over its source, passed picoamps. Both kicks rose from -0.07 V to 0.15 V over 15 ms, and ss
+1.1 V still did not restart after 0.3 ms; tt 1.1 V did not settle within its window (bench runs
+restart, scratch copies of the deck with those devices).
+
+The fix is a supply-loss reset in bv_su_preg. A PMOS diode charges HOLD, a node of 0.2 pF, to
+the running supply less about 0.33 V, and blocks once the supply falls. RST is an inverter of the
+supply run from HOLD: once the supply is a threshold under HOLD and under about 0.4 V, RST rises
+to HOLD (0.72 V at ss 1.1 V) and two NMOS devices clear VBN and EN to VSS within 0.1 ms. On the
+return XMrn has pulled RST down before the supply reaches 0.5 V, and the start-ups see the whole
+of EN's edge, as from rest: C reached 0.78 and 0.81 V and both kicks fired. HOLD falls by about 4 mV a ms
+while the supply is gone, so the reset holds for losses far longer than the bench's. In a dip to
+0.5 V XMrn keeps RST within 2 mV of VSS (bench runs brownout at tt and ff 1.8 V and ss 1.1 V),
+so the brown-out does not reset the circuit. Bench restart now gives 1988 to
+2979 us at tt, ss and ff, 1.1 and 1.8 V (bench runs restart; the README has the clean-clone
+run), 2464 us at tt 1.1 V 0 C, and 2983, 2902 and 2897 us after losses of 0.05, 20 and 100 ms at
+ss 1.1 V (a scratch copy of the deck). The reset adds to the pre-regulator start-up's ground
+the off-current of XMce, with EN at the supply, and XMrn's gate leakage: row su_preg_off reads
+5.5 to 12.4 pA instead of 2.8 to 6.5 pA. The drain junction of XMcv on VBN moves the generator's
+current by -0.09 % and VOUT by -6 uV at tt (bench op at tt with and without XMcv, 15 and 40 ms
+runs); a device of a quarter of its area moved it the same.
+
+### The ss operating point on the high-current solution
+With the reset in place, benches tc and psrr gave no figure at ss: their operating point landed
+on the high-current solution (VBN 0.80 V, VREG 1.063 V, 136 nA at the follower's sinks). The
+nodesets of the time held only the main nodes, at tt values, so the direct solution failed at ss
+and the path of gmin stepping chose the solution. It was chance: two capacitors to VSS on nodes
+that no device touched tipped the same deck onto the high-current solution (scratch copies of
+tc at ss). benches/nodeset.inc now holds the started state at ss 1.1 V 0 C of every node of the
+schematic blocks, the internal nodes of the pre-regulator's error stack, the follower's stacks
+and the start-ups included. With it tc and psrr converge directly at tt, ss and ff, with no gmin
+stepping at all (bench runs tc and psrr at the three corners); with the same set at tt values the
+direct solution still failed at ss. model/decks/current.sp carries the same set.
+
+### The model's start level from a DC sweep
+The model's start level came from a DC sweep of the supply down from the corner's level in 5 mV
+steps. At ss most points of that sweep failed the direct solution and restarted from gmin or
+source stepping, so the sweep jumped between the running, the zero-current and intermediate
+solutions. On the power-down landing's netlist it first left the running solution at 1.09 V,
+which set V_START at ss to 1.095 V, well above the supply at which the circuit lets go; with the
+reset in place it left it at 0.975 V and then failed to converge at 0.65 V, which stopped the
+characterisation. A larger iteration limit (itl2 200 and 1000) moved the first jump to 0.97 and
+0.88 V, with the same restarts (scratch copies of the deck at ss). model/decks/floor.sp now
+starts the circuit on the 100 us ramp, runs it for 10 ms and ramps the supply down to 0.6 V over
+60 ms. A transient follows the stable state, so V_START is where the circuit lets go: 0.794 V
+at ss, 0.720 V at tt and 0.686 V at ff (bench model_params at tt, ss and ff), against 1.095,
+0.710 and 0.690 V from the sweep. The start-up time, counted from the crossing of V_START on
+the 100 us ramp, moved with it (2823 us at ss instead of 2799 us).
+
 ### The model's start-up time after VR became a port
 The first clean-clone run of this landing failed `[[rebuilt]]`: the committed parameter files
 differed from the ones CI built only in the start-up time, by 0.7 us at tt, and by 1.7 us at
@@ -651,9 +718,9 @@ and cells (the drawn blocks extracted):
 after the third pass). Grid: 1.1,
   1.2, 1.45 and 1.8 V at 0 to 70 C in 10 C steps; and at each temperature, at the corner's
   supply, the core's current moved by -10 % and +10 % through F sources on the ammeters.
-- `benches/psrr.sp` (the rejection), `model/decks/floor.sp` (a DC sweep of the supply downward
-  from the started circuit: the start level is the lowest supply that holds VOUT within 1 % of
-  its 1.1 V value) and `benches/startup.sp` (the start-up time, from the crossing of the start
+- `benches/psrr.sp` (the rejection), `model/decks/floor.sp` (the started circuit with its supply
+  ramped down to 0.6 V over 60 ms: the start level is the lowest supply that holds VOUT within
+  1 % of its 1.1 V value) and `benches/startup.sp` (the start-up time, from the crossing of the start
   level on the 100 us ramp to VOUT within 1 %).
 
 The fits are least squares (numpy). Vref's residual is 21 to 36 uV, the ln I slope's PTAT fit
@@ -666,20 +733,24 @@ sign-off's `[[rebuilt]]` entry compares the two.
 circuit (`baivolt`, extracted core) on a grid of 1.1, 1.35, 1.6 and 1.8 V at 0, 15, 35, 55 and
 70 C, runs the model on the same points in Icarus (`model/tb_grid.sv`), and prints the largest
 difference. The grid holds the range's four corners; sixteen of its twenty points lie off the
-characterisation grid in supply or temperature, six of them in both. Bench runs
-`signoff sim signoff/baivolt.toml model_check --corner tt` and `--corner ss,ff` (extracted core):
+characterisation grid in supply or temperature, six of them in both. Bench run
+`signoff sim signoff/baivolt.toml model_check --corner tt,ss,ff --samples 0` (extracted core),
+on the netlist with the supply-loss reset:
 
 | corner | vref_err_uv (at most 1000) | where | ln I: circuit / model, +10 % | supply current, largest difference |
 |---|---|---|---|---|
-| tt | 21.5 uV | 55 C, 1.1 V | 1223 / 1227 uV (0.30 %) | 0.36 % |
-| ss | 22.6 uV | 55 C, 1.1 V | 1109 / 1112 uV (0.23 %) | 0.38 % |
-| ff | 36.2 uV | 70 C, 1.8 V | 1416 / 1406 uV (0.71 %) | 0.45 % |
+| tt | 29.4 uV | 55 C, 1.1 V | 1224 / 1227 uV (0.22 %) | 0.44 % |
+| ss | 31.0 uV | 55 C, 1.8 V | 1109 / 1112 uV (0.23 %) | 0.48 % |
+| ff | 41.9 uV | 55 C, 1.1 V | 1416 / 1406 uV (0.73 %) | 0.53 % |
 
-The whole circuit's operating points match the block runs' to about a microvolt at the same
-supply and temperature (tt, 1.2 V, 0 C: 0.301372 V in the tc bench behind
-benches/running_values.json and in the block runs of make model-params), so the error is the
-fit's: Vref
-against temperature has a small cubic part that a quadratic leaves at the ends and near 55 C.
+Most of the error is the fit's: Vref against temperature has a small cubic part that a
+quadratic leaves at the ends and near 55 C. Before the supply-loss reset the whole circuit's
+operating points matched the block runs' to about a microvolt (tt, 1.2 V, 0 C: 0.301372 V in the
+tc bench behind benches/running_values.json and in the block runs of make model-params), and
+the largest differences were 21.5, 22.6 and 36.2 uV. The reset's XMcv puts a drain junction on
+the generator's VBN, which lowers the generator's current by 0.09 % and the whole circuit's Vref
+by 7 to 13 uV over the tt grid, while the block runs give the pre-regulator's start-up a copy of
+VBN, so the model does not carry it.
 
 **The core's current.** With two stacked cells, Vref moves by about 12.9 mV per e-fold of the
 core's current at tt (C0; 12.8 mV ss, 12.9 mV ff), about 1.2 mV for 10 %: twice the estimate for
@@ -716,6 +787,12 @@ the power-down figures are from the crossing's own supply.
 The thinnest figure is still Mb2's drain-source margin at ss, 70 C (10.9 mV over 4 VT + 20 mV):
 the slow core runs its cells lower while VT is at its highest. The pre-regulator's phase margin
 is lowest cold at high supply (57.9 degrees), with the generator's boost.
+
+The restart bench also ran once at tt 1.1 V 0 C (`signoff sim signoff/baivolt.toml restart
+--corner tt --at vdd=1.1 --at temp=0 --samples 0`, extracted core): 2464 us, the slowest of its
+three losses (2464, 2454 and 2422 us after 0.3, 1 and 5 ms at 0 V). On the power-down landing's
+netlist the same run gave no figure: 5 ms after the ramp that followed the 0.3 ms loss VOUT was
+0.102 V against its running 0.3016 V, and 0.124 V after 16 ms.
 
 ## Mismatch at the corners
 
