@@ -46,8 +46,8 @@ so it holds a large margin; the design notes give the mechanism ("Power-down").
 ## Results
 
 Every figure below is from the run `signoff run signoff/baivolt.toml` that `make test` made on a
-clean clone of the present netlists (CI's command, `bash .ci/run`, 24.5 minutes on an idle 8-core
-machine in the last run and 28.8 in the one before, over the plan's 20 minutes), at the corner named. The
+clean clone of the present netlists (CI's command, `bash .ci/run`, 22.1 minutes on an idle 8-core
+machine, over the plan's 20 minutes), at the corner named. The
 netlists are the extracted layouts of bv_igen, bv_su_igen and bv_core (capacitance only) and the
 schematics of bv_preg, bv_su_preg, bv_buf and bv_in (junction areas, estimated wire loads);
 signoff's own table calls such a mix "schematic". That run ends in SIGNOFF OPEN: every row of the
@@ -58,7 +58,7 @@ version 2: the nine rows on the generator's current, VREG and VOUT after a start
 and a brown-out, the least rejection, the detector of VREG's sag and the bounded kick's fault.
 Those rows are printed unmet with their figures below; three attempts at bounded kicks are
 recorded in the design notes ("Start-up without overshoot") and none held every corner, so the
-start-ups are still the ones of the power-down landing. Each drawn block's own
+kicks are still the ones of the power-down landing, now with the supply-loss reset beside them. Each drawn block's own
 configuration ends in SIGNOFF PASS. The corners are tt (1.2 V, 27 C, VDDD 1.8 V), ss (1.1 V,
 0 C, resistors and capacitors high, VDDD 1.6 V) and ff (1.8 V, 70 C, low, VDDD 1.95 V). Mismatch
 rows use the sign-off's 100 (tt) or 30 (ss, ff) fixed-seed samples. PD is held at 0 V in every
@@ -67,50 +67,51 @@ bench that is not about power-down.
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | Vref at VOUT (vref_typ at tt; vref) | 0.29 to 0.31 V at tt; 0.285 to 0.315 V | 0.3010 V | 0.2946 V | 0.3076 V |
-| supply current (idd) | at most 60 nA at tt | 28.97 nA | 22.50 nA | 40.22 nA |
-| Vref change, VDD 1.1 to 1.8 V (line) | at most 2000 uV | 55.0 uV | 100.8 uV | 50.9 uV |
+| supply current (idd) | at most 60 nA at tt | 28.95 nA | 22.48 nA | 40.17 nA |
+| Vref change, VDD 1.1 to 1.8 V (line) | at most 2000 uV | 55.3 uV | 100.8 uV | 50.9 uV |
 | rejection at 100 Hz, 1.1 V (psrr) | at least 35 dB; 50 dB at tt (stretch) | 63.4 dB | 61.1 dB | 65.3 dB |
-| temperature coefficient, box, 0 to 70 C (tc) | at most 200 ppm/C; 100 at tt (stretch) | 24.6 ppm/C | 15.1 ppm/C | 26.2 ppm/C |
-| spread, sigma/mean, 100 samples at tt (spread) | at most 1.667 % | 0.62 % | | |
-| start-up, 100 us ramp to 1.1 / 1.8 V (startup) | at most 5000 us | 2391 / 2403 us | 2898 / 2834 us | 1936 / 1988 us |
-| start-up, 30 samples at ss (startup_mc, own row) | at most 5000 us, every sample | | 3698 us (slowest) | |
-| start-up, 10 ms ramp (startup_slow, own row) | at most 15000 us from the ramp's start | | 9965 us | 6746 us |
-| supply edges, 0.7 V and 0.1 V in 1 us (step_recovery, own row) | back within 1 % by 1000 us | 117 us | 139 us | 181 us |
-| largest deviation on a 0.7 V edge, up / down (line_step) | reported | 10.6 / 8.4 mV | 10.2 / 8.3 mV | 11.3 / 8.3 mV |
+| temperature coefficient, box, 0 to 70 C (tc) | at most 200 ppm/C; 100 at tt (stretch) | 24.7 ppm/C | 15.1 ppm/C | 26.3 ppm/C |
+| spread, sigma/mean, 100 samples at tt (spread) | at most 1.667 % | 0.66 % | | |
+| start-up, 100 us ramp to 1.1 / 1.8 V (startup) | at most 5000 us | 2391 / 2406 us | 2895 / 2837 us | 1939 / 1992 us |
+| restart, the 100 us ramp to 1.1 / 1.8 V after 0.3, 1 and 5 ms at 0 V, slowest of three (restart, own row) | at most 5000 us from the ramp's start | 2485 / 2469 us | 2979 / 2912 us | 2011 / 2039 us |
+| start-up, 30 samples at ss (startup_mc, own row) | at most 5000 us, every sample | | 3465 us (slowest) | |
+| start-up, 10 ms ramp (startup_slow, own row) | at most 15000 us from the ramp's start | | 9969 us | 6934 us |
+| supply edges, 0.7 V and 0.1 V in 1 us (step_recovery, own row) | back within 1 % by 1000 us | 117 us | 140 us | 181 us |
+| largest deviation on a 0.7 V edge, up / down (line_step) | reported | 10.6 / 8.2 mV | 10.5 / 8.4 mV | 11.2 / 8.4 mV |
 | follower phase margin, 1.1 / 1.8 V (pm_buf) | at least 55 deg | 72.4 / 72.5 deg | 73.2 / 73.3 deg | 71.3 / 71.5 deg |
 | pre-regulator phase margin, 1.1 / 1.8 V (pm_preg) | at least 45 deg | 60.9 / 60.0 deg | 62.5 / 61.4 deg | 60.3 / 59.6 deg |
 | VREG (op) | reported | 0.852 V | 0.918 V | 0.778 V |
-| VREG over its highest stack (vreg_margin, own row; _mc on 30 samples) | at least 0.15 V | 0.226 V | 0.270 V; least 0.261 V | 0.167 V; least 0.157 V |
-| VDD pin over VREG (dropout_margin, own row; _mc on 30 samples) | at least 0.15 V | 0.348 V | 0.182 V; least 0.164 V | 1.022 V; least 1.005 V |
-| start-up currents once started, each start-up's ground, generator / pre-regulator (own rows) | at most 100 pA each | 3.5 / 3.3 pA | 3.1 / 2.8 pA | 7.0 / 6.5 pA |
+| VREG over its highest stack (vreg_margin, own row; _mc on 30 samples) | at least 0.15 V | 0.226 V | 0.270 V; least 0.260 V | 0.167 V; least 0.157 V |
+| VDD pin over VREG (dropout_margin, own row; _mc on 30 samples) | at least 0.15 V | 0.348 V | 0.182 V; least 0.163 V | 1.022 V; least 1.004 V |
+| start-up currents once started, each start-up's ground, generator / pre-regulator (own rows) | at most 100 pA each | 3.5 / 6.2 pA | 3.1 / 5.5 pA | 7.0 / 12.4 pA |
 | generator current spread, 100 samples at tt (igen_spread, own row) | at most 10 % | 9.0 % | | |
-| least VDS - vdsat of the saturated devices (sat_margin, own row; _mc on 30 samples) | at least 2 VT | 4.11 VT | 4.44 VT; least 4.32 VT | 3.36 VT; least 3.01 VT |
+| least VDS - vdsat of the saturated devices (sat_margin, own row; _mc on 30 samples) | at least 2 VT | 4.10 VT | 4.44 VT; least 4.32 VT | 3.36 VT; least 3.02 VT |
 | Mb2's VDS over 4 VT + 20 mV (mb2_vds, own row) | at least 0 mV | 30.9 mV | 37.7 mV | 18.3 mV |
-| model against transistors, largest Vref difference over the grid (model) | at most 1000 uV | 20.4 uV | 21.9 uV | 34.6 uV |
-| model's ln I term against the transistors, core current +10 % (model_lni, own row) | within 10 % | 0.22 % (circuit 1224, model 1227 uV) | 0.22 % (1109, 1111 uV) | 0.72 % (1416, 1406 uV) |
-| supply current with PD = 1 (idd_pd_tt at tt; idd_pd, own rows) | at most 100 pA at tt; 2000 pA | 28.4 pA | 21.0 pA | 572 pA |
-| VOUT from 1 ms after PD rises (pd_vout, own row) | at most 10 mV | 0.12 uV | 0.08 uV | 1.6 uV |
-| VREG under 1 % after PD rises (pd) | reported | 1.05 us | 1.57 us | 0.47 us |
-| wake-up after PD falls, slowest of four cases, 1.1 / 1.8 V (wake, own row) | at most 5000 us | 3215 / 3163 us | 3647 / 3511 us | 2799 / 2773 us |
-| the slowest wake-up case alone (PD high 100 us, falling over 1 ms), 30 samples at ss, 1.1 / 1.8 V (wake_mc, own row) | at most 5000 us, every sample | | 4425 / 4314 us (slowest) | |
-| PD toggled five times, from the last fall (pd_toggle, own row) | at most 5000 us | 2472 us | 2906 us | 2146 us |
+| model against transistors, largest Vref difference over the grid (model) | at most 1000 uV | 29.4 uV | 31.0 uV | 41.9 uV |
+| model's ln I term against the transistors, core current +10 % (model_lni, own row) | within 10 % | 0.22 % (circuit 1224, model 1227 uV) | 0.23 % (1109, 1112 uV) | 0.73 % (1416, 1406 uV) |
+| supply current with PD = 1 (idd_pd_tt at tt; idd_pd, own rows) | at most 100 pA at tt; 2000 pA | 29.4 pA | 22.2 pA | 574 pA |
+| VOUT from 1 ms after PD rises (pd_vout, own row) | at most 10 mV | 0.12 uV | 0.08 uV | 1.7 uV |
+| VREG under 1 % after PD rises (pd) | reported | 1.05 us | 1.54 us | 0.45 us |
+| wake-up after PD falls, slowest of four cases, 1.1 / 1.8 V (wake, own row) | at most 5000 us | 3216 / 3165 us | 3652 / 3521 us | 2801 / 2779 us |
+| the slowest wake-up case alone (PD high 100 us, falling over 1 ms), 30 samples at ss, 1.1 / 1.8 V (wake_mc, own row) | at most 5000 us, every sample | | 4210 / 4080 us (slowest) | |
+| PD toggled five times, from the last fall (pd_toggle, own row) | at most 5000 us | 2474 us | 2908 us | 2149 us |
 | VOUT through a supply ramp and 0.7 V steps with PD = 1 (pd_supply, own row) | at most 10 mV | 0.17 mV | 0.19 mV | 0.43 mV |
-| supply current 1 ms after each of them (pd_supply_idd, own row) | at most 2000 pA | 41.7 pA | 37.0 pA | 572 pA |
-| brown-out, 0.5 V for 1 ms (brownout, own row) | back within 1 % by 5000 us | 880 us | 828 us | 2149 us |
-| start-up, 100 ms ramp (startup_100ms, own row at ss) | at most 105000 us from the ramp's start | 59734 us | 63422 us | 39444 us |
-| generator's current, peak over final, after the 100 us ramp, 1.1 / 1.8 V (igen_peak, own row, pending) | at most 2 | 85 / 115 | 106 / 145 | 73 / 97 |
-| the same after a wake-up, slowest of four (igen_peak_wake, own row, pending) | at most 2 | 191 / 918 | 177 / 1063 | 179 / 707 |
-| the same after the brown-out (igen_peak_brownout, own row, pending) | at most 2 | 1.0 / 516 | 1.0 / 1.0 | 1.0 / 576 |
-| VREG's peak over its final value after the ramp (vreg_peak, own row, pending) | at most 0.1 V | 0.235 / 0.544 V | 0.172 / 0.543 V | 0.305 / 0.582 V |
+| supply current 1 ms after each of them (pd_supply_idd, own row) | at most 2000 pA | 48.9 pA | 45.2 pA | 579 pA |
+| brown-out, 0.5 V for 1 ms (brownout, own row) | back within 1 % by 5000 us | 883 us | 827 us | 2153 us |
+| start-up, 100 ms ramp (startup_100ms, own row at ss) | at most 105000 us from the ramp's start | | 63436 us | |
+| generator's current, peak over final, after the 100 us ramp, 1.1 / 1.8 V (igen_peak, own row, pending) | at most 2 | 85 / 115 | 104 / 145 | 74 / 97 |
+| the same after a wake-up, slowest of four (igen_peak_wake, own row, pending) | at most 2 | 193 / 919 | 177 / 1062 | 182 / 716 |
+| the same after the brown-out (igen_peak_brownout, own row, pending) | at most 2 | 1.0 / 600 | 1.0 / 1.0 | 1.0 / 596 |
+| VREG's peak over its final value after the ramp (vreg_peak, own row, pending) | at most 0.1 V | 0.235 / 0.545 V | 0.172 / 0.544 V | 0.305 / 0.582 V |
 | the same after a wake-up (vreg_peak_wake, own row, pending) | at most 0.1 V | 0.234 / 0.920 V | 0.171 / 0.859 V | 0.305 / 0.990 V |
-| the same after the brown-out (vreg_peak_brownout, own row, pending) | at most 0.1 V | 0.000 / 0.934 V | 0.000 / 0.000 V | 0.000 / 0.990 V |
+| the same after the brown-out (vreg_peak_brownout, own row, pending) | at most 0.1 V | 0.000 / 0.932 V | 0.000 / 0.000 V | 0.000 / 0.990 V |
 | VOUT's peak over its final value after the ramp (overshoot, own row, pending) | at most 10 % | 62 / 73 % | 53 / 74 % | 64 / 76 % |
 | the same after a wake-up (overshoot_wake, own row, pending) | at most 10 % | 63 / 167 % | 48 / 153 % | 79 / 183 % |
-| the same after the brown-out (overshoot_brownout, own row, pending) | at most 10 % | 2.2 / 149 % | 3.2 / 5.6 % | 0.0 / 171 % |
+| the same after the brown-out (overshoot_brownout, own row, pending) | at most 10 % | 2.2 / 154 % | 3.2 / 5.6 % | 0.0 / 173 % |
 | least rejection, 1 Hz to 1 MHz, 1.1 V (psrr_worst, own row, pending) | at least 35 dB | 30.2 dB (5.6 kHz) | 29.8 dB (4.5 kHz) | 30.5 dB (6.3 kHz) |
-| PD at VDDD 1.6 V under VDD 1.8 V: current / wake-up (idd_pd_vddd_low, wake_vddd_low, own rows) | 2000 pA / 5000 us | 42.1 pA / 2559 us | 35.3 pA / 2958 us | 571 pA / 2143 us |
-| PD at VDDD 1.95 V over VDD 1.1 V: current / wake-up (idd_pd_vddd_high, wake_vddd_high, own rows) | 2000 pA / 5000 us | 26.5 pA / 2436 us | 21.8 pA / 2888 us | 539 pA / 2014 us |
-| VDDD removed while PD = 1, PD falling over 100 us (wake_vddd_off, own row) | at most 5000 us | 2536 us | 2967 us | 2207 us |
+| PD at VDDD 1.6 V under VDD 1.8 V: current / wake-up (idd_pd_vddd_low, wake_vddd_low, own rows) | 2000 pA / 5000 us | 45.4 pA / 2562 us | 39.1 pA / 2964 us | 573 pA / 2146 us |
+| PD at VDDD 1.95 V over VDD 1.1 V: current / wake-up (idd_pd_vddd_high, wake_vddd_high, own rows) | 2000 pA / 5000 us | 27.5 pA / 2438 us | 22.9 pA / 2890 us | 541 pA / 2017 us |
+| VDDD removed while PD = 1, PD falling over 100 us (wake_vddd_off, own row) | at most 5000 us | 2537 us | 2969 us | 2210 us |
 | area of the drawn blocks, core / generator / its start-up (make layout) | reported | 2909 / 7277 / 595 um2 | | |
 
 Spread is sigma over mean of 100 fixed-seed mismatch samples of the op bench at tt, the
@@ -118,7 +119,7 @@ follower's offset included. The generator's current is read at its six unit sink
 VDD ramp with VDDD at 0 is the start-up bench itself: PD sits at 0 V there, which is what an
 unpowered driver leaves, and a keeper in bv_in holds PD low if the pin floats. The wake-up is
 counted from the start of PD's fall, so the 1 ms edge counts whole. Against the plan's target of 1 ms to
-within 1 %, every start-up and wake-up above is 1.9 to 3.6 times too slow: the overshoot's tail,
+within 1 %, every start-up, restart and wake-up above is 1.9 to 3.7 times too slow: the overshoot's tail,
 the generator's current decaying from twice its level, is the whole of that time (design
 notes, "Start-up without overshoot"). The peaks are read against the mean of the window's
 last 1 ms: the generator's current at the follower's two bias sinks, VREG, and VOUT in percent

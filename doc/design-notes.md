@@ -156,7 +156,7 @@ its final value, overshoot VOUT's peak over its final value.
 
 | attempt | change | what it gave | why it is not in |
 |---|---|---|---|
-| present | the power-down landing's kicks (figures of the README's clean-clone run) | startup 1936 to 2898 us; igen_peak 73 to 145, vreg_peak 0.17 to 0.58 V, overshoot 53 to 76 % after the ramp; up to 1063, 0.99 V and 183 % after a 1 ns wake-up at 1.8 V | (the netlist) |
+| present | the power-down landing's kicks (figures of the README's clean-clone run) | startup 1939 to 2895 us; igen_peak 74 to 145, vreg_peak 0.17 to 0.58 V, overshoot 53 to 76 % after the ramp; up to 1062, 0.99 V and 183 % after a 1 ns wake-up at 1.8 V | (the netlist) |
 | 1 | generator's kick released on VR (regular 1/20 pairs), VBP pulled down only to an lvt diode's drop (0.42/1), VR cleared while PD = 1; old pre-regulator start-up | start-up 741 / 1663 us at tt, 747 / 1420 us at ff, 3274 us at ss 1.1 V; igen_peak 12 to 101 after the ramp, 511 to 581 on 1.8 V wake-ups; least rejection 34.5 to 35.3 dB without the boost | the 10 ms ramp at ss no longer settled (the kick fired on EN's edge at VDD 0.66 to 0.88 V and let go with the loop at 2 to 8 %); the 100 ms ramp at ss not settled at 130 ms; the block row su_igen_kick at 10.3 nA (tt) and 1.27 nA (ss) against 15 nA |
 | 2 | pre-regulator's kick injects a bounded current straight into VREG through a small PMOS mirror, released (latched) by a replica of the error stage against a PMOS from VREG; G no longer pulled; old generator start-up | alone (generator kick taken out) VREG within -21 to +38 mV of its final value in all twelve ramp and wake cases; with the generator, start-up 1701 to 2660 us, wake 2428 to 3159 us, startup_slow 9710 / 9536 us at ss / ff | with the generator's present kick VREG still peaks +0.17 to +0.99 V (I_b follows the generator's overshoot), no better than the present start-up; the latch never re-arms after a brown-out, which did not recover at ff without the boost |
 | 3 | 1 and 2 together, the boost back; the second device of each release stack on VBN, so the kick lets go only with both VR and VBN up; then seventeen sizings of the limiter, the release stacks and the pre-regulator's kick current | first sizing: start-up 900 / 691 us at tt, 5887 / 3389 us at ss, 454 / 1365 us at ff, igen_peak 7.3 / 2.1, 1.0 / 1.0, 11.7 / 42; best (limiter 8/0.5, stacks of L 2, pre-regulator kick L 20): 2276 / 564, 2299 / 1654, 3960 / 682 us, igen_peak 1.0 / 4.8, 1.0 / 1.0, 1.2 / 4.6, vreg_peak at most 0.24 V, wake 1195 us at ff 1.8 V and 2697 us at ss 1.1 V, startup_slow 10860 / 13296 us | igen_peak and vreg_peak still missed at 1.8 V; VOUT 15 to 39 % over its final value in every sizing; the drawn start-up's layout, the faults and the mismatch rows not redone |
@@ -285,7 +285,8 @@ about 5 minutes after the rows. A 10 ms op transient instead of 15 ms would save
 of the CPU, but on the slowest sample at ss it reads VREG 2.7 mV higher and VOUT 0.26 mV higher
 than at 15 ms (op tables of the first clean-clone run of this landing), against the few
 millivolts that the worst sample of vreg_margin_mc keeps, so op stays at 15 ms and the budget
-stays pending.
+stays pending. The clean-clone run of the restart landing, with bench restart (six runs of a
+63 ms transient) and the model's ramp-down deck added, took 22.1 minutes.
 
 ## Failures and fixes
 
@@ -320,9 +321,9 @@ return XMrn has pulled RST down before the supply reaches 0.5 V, and the start-u
 of EN's edge, as from rest: C reached 0.78 and 0.81 V and both kicks fired. HOLD falls by about 4 mV a ms
 while the supply is gone, so the reset holds for losses far longer than the bench's. In a dip to
 0.5 V XMrn keeps RST within 2 mV of VSS (bench runs brownout at tt and ff 1.8 V and ss 1.1 V),
-so the brown-out does not reset the circuit. Bench restart now gives 1988 to
-2979 us at tt, ss and ff, 1.1 and 1.8 V (bench runs restart; the README has the clean-clone
-run), 2464 us at tt 1.1 V 0 C, and 2983, 2902 and 2897 us after losses of 0.05, 20 and 100 ms at
+so the brown-out does not reset the circuit. Bench restart now gives 2011 to
+2979 us at tt, ss and ff, 1.1 and 1.8 V, the slowest of the three losses in each (the README's
+clean-clone run), 2464 us at tt 1.1 V 0 C, and 2983, 2902 and 2897 us after losses of 0.05, 20 and 100 ms at
 ss 1.1 V (a scratch copy of the deck). The reset adds to the pre-regulator start-up's ground
 the off-current of XMce, with EN at the supply, and XMrn's gate leakage: row su_preg_off reads
 5.5 to 12.4 pA instead of 2.8 to 6.5 pA. The drain junction of XMcv on VBN moves the generator's
