@@ -275,15 +275,15 @@ and its included limits; faults are its ``[[fault]]`` entries.
      - rows on the generator's peak current and on VREG's peak beside the VOUT row
      - rows igen_peak, vreg_peak and overshoot with their _wake and _brownout rows (pending), with known-answer tests of the peak measurement in tests/test_measure.py
    * - E1
-     - a 100 us ramp after 0.3 to 5 ms at 0 V: VBN and EN keep 0.3 and 0.4 V, neither kick fires, VOUT 68 % low at 5 ms (ss 1.1 V)
+     - a 100 us ramp after 0.3 to 5 ms at 0 V: VBN and EN keep charge, neither kick fires (ss 1.1 V)
      - high
-     - a supply-loss reset in bv_su_preg clears VBN and EN from held charge
-     - row restart at every corner, 1.1 and 1.8 V
+     - a supply-loss reset in bv_su_preg clears VBN and EN
+     - row restart, every corner, 1.1 and 1.8 V
    * - E2
      - the model's start level at ss, 1.095 V, was a DC sweep's jump to another solution, not the circuit's floor
      - low
      - the start level read on a 60 ms ramp down: 0.794 V at ss
-     - ``[[rebuilt]]`` on model/params; the datasheet's model table
+     - ``[[rebuilt]]``; the datasheet's model table
    * - smaller
      - Mb2's drain-source voltage is one cell's output, to be kept at 4 VT + 20 mV or more
      - medium
