@@ -1,8 +1,8 @@
-* Nodesets of the started state, for the benches that begin from an operating point (tc, psrr,
-* noise and the model grid). Values from a started transient at ss 1.1 V 0 C (bench restart, its
-* state before the first loss), nodes referred to VDD written from {vdd}. The ss operating point
-* needs the internal nodes of the pre-regulator, the follower and the start-ups as well: with the
-* main nodes alone the direct solution fails there, and gmin stepping can land on the
+* Nodesets of the started state, for the decks that begin from an operating point (tc, psrr,
+* noise, the model's grid and its current step). Values from a started transient at ss 1.1 V
+* 0 C (bench restart, its state before the first loss), nodes referred to VDD written from {vdd}.
+* The internal nodes of the pre-regulator, the follower and the start-ups are needed: with the
+* main nodes alone the direct solution fails at ss, and gmin stepping can land on the
 * high-current solution. The benches still check the state that the operating point reaches.
 .nodeset v(xdut.vreg)=0.921 v(xdut.xo.vbn)=0.488 v(xdut.xo.vbp)=0.461 v(xdut.xo.vr)=0.651 v(xdut.xo.xigen.x)=0.062 v(xdut.xo.ic1)=0.467 v(xdut.xo.ic2)=0.618 v(xdut.xo.v1)=0.143 v(xdut.xo.vref)=0.295 v(vout)=0.295
 .nodeset v(xdut.xo.g)={vdd-0.462} v(xdut.xo.xpreg.x)={vdd-0.473} v(xdut.xo.xpreg.ns)=0.142 v(xdut.xo.xpreg.e1)=0.427 v(xdut.xo.xpreg.e2)=0.403 v(xdut.xo.xpreg.e3)=0.387 v(xdut.xo.xpreg.e4)=0.375 v(xdut.xo.xpreg.e5)=0.364 v(xdut.xo.xpreg.e6)=0.355 v(xdut.xo.xpreg.e7)=0.347 v(xdut.xo.xpreg.n1)=0.340

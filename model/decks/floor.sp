@@ -2,9 +2,8 @@
 .include $ROOT/spice/baivolt.spice
 
 * Supply through the source impedance: up from 0 V in 100 us, 10 ms running, then down to 0.6 V
-* over 60 ms (8 to 20 mV/ms), slow against every node of the started circuit. A DC sweep jumped between the
-* circuit's solutions at ss, from one point to the next, and left the running one far above
-* the supply at which the circuit lets go.
+* over 60 ms (8 to 20 mV/ms), slow against every node of the started circuit. A transient, not a
+* DC sweep: at ss the sweep's points jump between the circuit's solutions.
 vsup vsrc 0 pwl(0 0 100u {vdd} 10m {vdd} 70m 0.6)
 rsup vsrc vsl 10
 lsup vsl vdd_pin 5n

@@ -315,20 +315,25 @@ restart, scratch copies of the deck with those devices).
 
 The fix is a supply-loss reset in bv_su_preg. A PMOS diode charges HOLD, a node of 0.2 pF, to
 the running supply less about 0.33 V, and blocks once the supply falls. RST is an inverter of the
-supply run from HOLD: once the supply is a threshold under HOLD and under about 0.4 V, RST rises
+supply run from HOLD: once the supply is a threshold under HOLD and XMrn has let go, RST rises
 to HOLD (0.72 V at ss 1.1 V) and two NMOS devices clear VBN and EN to VSS within 0.1 ms. On the
 return XMrn has pulled RST down before the supply reaches 0.5 V, and the start-ups see the whole
-of EN's edge, as from rest: C reached 0.78 and 0.81 V and both kicks fired. HOLD falls by about 4 mV a ms
-while the supply is gone, so the reset holds for losses far longer than the bench's. In a dip to
+of EN's edge, as from rest: C reached 0.78 and 0.81 V and both kicks fired. HOLD falls by about
+4 mV a ms while the supply is gone, so the reset holds for losses far longer than the bench's.
+These levels are from bench restart at ss 1.1 V in a scratch copy of the deck that also wrote
+HOLD, RST, EN and C. In a dip to
 0.5 V XMrn keeps RST within 2 mV of VSS (bench runs brownout at tt and ff 1.8 V and ss 1.1 V),
 so the brown-out does not reset the circuit. Bench restart now gives 2011 to
 2979 us at tt, ss and ff, 1.1 and 1.8 V, the slowest of the three losses in each (the README's
-clean-clone run), 2464 us at tt 1.1 V 0 C, and 2983, 2902 and 2897 us after losses of 0.05, 20 and 100 ms at
-ss 1.1 V (a scratch copy of the deck). The reset adds to the pre-regulator start-up's ground
+clean-clone run), 2464 us at tt 1.1 V 0 C (the run in "Crossings"), and 2983, 2902 and 2897 us
+after losses of 0.05, 20 and 100 ms at ss 1.1 V (a scratch copy of the deck). The reset adds to the pre-regulator start-up's ground
 the off-current of XMce, with EN at the supply, and XMrn's gate leakage: row su_preg_off reads
 5.5 to 12.4 pA instead of 2.8 to 6.5 pA. The drain junction of XMcv on VBN moves the generator's
 current by -0.09 % and VOUT by -6 uV at tt (bench op at tt with and without XMcv, 15 and 40 ms
-runs); a device of a quarter of its area moved it the same.
+runs); a device of a quarter of its area moved it the same. The six new devices take mismatch
+draws of their own, so the rows on mismatch samples read other samples than before: spread
+0.66 % instead of 0.62 %, startup_mc 3465 us instead of 3698 us at its slowest (the README's
+run and the one before it).
 
 ### The ss operating point on the high-current solution
 With the reset in place, benches tc and psrr gave no figure at ss: their operating point landed
@@ -340,7 +345,10 @@ tc at ss). benches/nodeset.inc now holds the started state at ss 1.1 V 0 C of ev
 schematic blocks, the internal nodes of the pre-regulator's error stack, the follower's stacks
 and the start-ups included. With it tc and psrr converge directly at tt, ss and ff, with no gmin
 stepping at all (bench runs tc and psrr at the three corners); with the same set at tt values the
-direct solution still failed at ss. model/decks/current.sp carries the same set.
+direct solution still failed at ss. model/decks/current.sp, which had a copy of the old
+nodesets with its blocks at the top level, now wraps its blocks in baivolt's two levels and
+includes the same file; the model check's current step gave the same figures at tt, ss and ff
+(bench runs model_check).
 
 ### The model's start level from a DC sweep
 The model's start level came from a DC sweep of the supply down from the corner's level in 5 mV
@@ -356,6 +364,14 @@ starts the circuit on the 100 us ramp, runs it for 10 ms and ramps the supply do
 at ss, 0.720 V at tt and 0.686 V at ff (bench model_params at tt, ss and ff), against 1.095,
 0.710 and 0.690 V from the sweep. The start-up time, counted from the crossing of V_START on
 the 100 us ramp, moved with it (2823 us at ss instead of 2799 us).
+
+### The datasheet stopped on the rows held open
+make datasheet had not run since the peak rows and the least rejection joined the configuration.
+Its runs judge those rows at their own corners, where they are not met, and scripts/datasheet.py
+stopped on any miss at a row's own corner, so it could not finish (the corners run of make
+datasheet on this netlist). It now lists a miss of a row that signoff/pending holds open, with
+its figure, under "Rows not met", and still stops on any other; the Makefile lets the corners and
+psrr runs end in status 1, as it already did for the mismatch and power-down runs.
 
 ### The model's start-up time after VR became a port
 The first clean-clone run of this landing failed `[[rebuilt]]`: the committed parameter files
