@@ -284,6 +284,11 @@ and its included limits; faults are its ``[[fault]]`` entries.
      - low
      - the start level read on a 60 ms ramp down: 0.794 V at ss
      - ``[[rebuilt]]``; the datasheet's model table
+   * - E3
+     - README and datasheet said any supply loss restarts as from rest; a 0.3 V sag does not trip the reset
+     - low
+     - words name a loss to 0 V and the sag
+     - row restart, to 0 V; sag: no bench
    * - smaller
      - Mb2's drain-source voltage is one cell's output, to be kept at 4 VT + 20 mV or more
      - medium

@@ -795,7 +795,8 @@ def characteristics(runs):
             lambda p, name=name: figure(p, name), "dB", "{:.1f}")
     for vdd in STARTUP_VDD:
         row(f"Start-up time, to VDD {vdd} V", f"100 us ramp from 0 V to {vdd} V, also after a loss of the "
-            "supply; until VOUT stays within 1 %", "startup", lambda p: figure(p, "t_settle_us"), "us", "{:.0f}", vdd)
+            "supply to 0 V; until VOUT stays within 1 %", "startup", lambda p: figure(p, "t_settle_us"), "us",
+            "{:.0f}", vdd)
     for vdd in STARTUP_VDD:
         row(f"Restart time, to VDD {vdd} V", f"VDD at 0 V for 0.3, 1 and 5 ms, then the 100 us ramp to {vdd} V; "
             "from the ramp's start, slowest of the three", "restart", lambda p: figure(p, "restart_us"), "us",

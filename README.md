@@ -7,10 +7,12 @@ rail, VREG, near 0.85 V. That rail powers an Oguey-type current generator and a 
 stacked threshold-difference cells (nfet_01v8 against nfet_01v8_lvt), so the supply reaches the
 core only through the pre-regulator's rejection. A PMOS-input five-transistor OTA on the supply
 follows the core's output and drives the load. Each of the two loops has its own start-up, which
-is off once the circuit runs. While the supply is gone, a reset in the pre-regulator's start-up
-clears VBN and EN from charge it held, so a supply ramp after a short loss of the supply starts
-the circuit as a ramp from rest does. A power-down pin, PD, driven from the chip's digital rail, turns
-the whole reference off; it reads 0 while that rail is absent, so the reference runs by default.
+is off once the circuit runs. While the supply is at 0 V, a reset in the pre-regulator's
+start-up clears VBN and EN from charge they held, so the 100 us ramp after a loss of the supply
+to 0 V starts the circuit as a ramp from rest does. A supply that only sags, to 0.3 V for a
+millisecond or more, does not trip the reset, and Vref is then not within 1 % 5 ms after the
+ramp back at ss 1.1 V. A power-down pin, PD, driven from the chip's digital rail, turns the
+whole reference off; it reads 0 while that rail is absent, so the reference runs by default.
 
 ```
 VDD 1.1-1.8 V ─┬──────────────────────────────────────────┬──────────────────────────┐

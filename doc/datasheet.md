@@ -40,12 +40,14 @@ The pre-regulator (bv_preg), its start-up (bv_su_preg) and the follower (bv_buf)
 generator (bv_igen) sits on VREG, its start-up (bv_su_igen) on EN, which follows VDD while PD = 0,
 and the core (bv_core) carries the generator's currents IC1 and IC2 (its deep n-well on VREG), so
 the supply reaches the core only through the pre-regulator's rejection. Each start-up is off once
-the circuit runs. While the supply is gone, a reset in bv_su_preg clears VBN and EN from charge
-it held, so a supply ramp that follows a loss of the supply starts the circuit as a ramp from rest
-does. The power-down input (bv_in) sits on VDD: a regular-threshold inverter reads PD and
-gives PDV and EN to every block, and a weak keeper holds PD low while its driver is unpowered. The
-core, the generator and its start-up are drawn and simulated from their extracted layouts
-(capacitance only); the other four blocks are simulated from their schematics.
+the circuit runs. While the supply is at 0 V, a reset in the pre-regulator's start-up clears VBN
+and EN from charge they held, so the 100 us ramp after a loss of the supply to 0 V starts the
+circuit as a ramp from rest does. A supply that only sags, to 0.3 V for a millisecond or more,
+does not trip the reset, and Vref is then not within 1 % 5 ms after the ramp back at ss 1.1 V. The
+power-down input (bv_in) sits on VDD: a regular-threshold inverter reads PD and gives PDV and EN
+to every block, and a weak keeper holds PD low while its driver is unpowered. The core, the
+generator and its start-up are drawn and simulated from their extracted layouts (capacitance
+only); the other four blocks are simulated from their schematics.
 
 ## Pins
 
@@ -81,8 +83,8 @@ schematic. The run of each figure is named in the last column and its command is
 | Supply rejection at 1 kHz | VDD 1.1 V, AC, VOUT against the VDD pin | 41.7 (ss) | 43.4 | 45.1 (ff) | dB | psrr |
 | Supply rejection at 10 kHz | VDD 1.1 V, AC, VOUT against the VDD pin | 32.1 (ff) | 32.6 | 33.2 (ss) | dB | psrr |
 | Supply rejection at 100 kHz | VDD 1.1 V, AC, VOUT against the VDD pin | 59.5 (ff) | 62.1 | 64.4 (ss) | dB | psrr |
-| Start-up time, to VDD 1.1 V | 100 us ramp from 0 V to 1.1 V, also after a loss of the supply; until VOUT stays within 1 % | 1939 (ff) | 2391 | 2895 (ss) | us | corners |
-| Start-up time, to VDD 1.8 V | 100 us ramp from 0 V to 1.8 V, also after a loss of the supply; until VOUT stays within 1 % | 1992 (ff) | 2406 | 2837 (ss) | us | corners |
+| Start-up time, to VDD 1.1 V | 100 us ramp from 0 V to 1.1 V, also after a loss of the supply to 0 V; until VOUT stays within 1 % | 1939 (ff) | 2391 | 2895 (ss) | us | corners |
+| Start-up time, to VDD 1.8 V | 100 us ramp from 0 V to 1.8 V, also after a loss of the supply to 0 V; until VOUT stays within 1 % | 1992 (ff) | 2406 | 2837 (ss) | us | corners |
 | Restart time, to VDD 1.1 V | VDD at 0 V for 0.3, 1 and 5 ms, then the 100 us ramp to 1.1 V; from the ramp's start, slowest of the three | 2011 (ff) | 2485 | 2979 (ss) | us | corners |
 | Restart time, to VDD 1.8 V | VDD at 0 V for 0.3, 1 and 5 ms, then the 100 us ramp to 1.8 V; from the ramp's start, slowest of the three | 2039 (ff) | 2469 | 2912 (ss) | us | corners |
 | Largest deviation, 0.7 V supply edge | 1.1 to 1.8 V and back, each edge in 1 us | 10.51 (ss) | 10.63 | 11.20 (ff) | mV | corners |
