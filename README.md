@@ -48,8 +48,8 @@ so it holds a large margin; the design notes give the mechanism ("Power-down").
 ## Results
 
 Every figure below is from the run `signoff run signoff/baivolt.toml` that `make test` made on a
-clean clone of the present netlists (CI's command, `bash .ci/run`, 22.0 and 22.1 minutes on an idle 8-core
-machine in the last two runs, over the plan's 20 minutes), at the corner named. The
+clean clone of the present netlists (CI's command, `bash .ci/run`, 22.0, 22.1 and 26.4 minutes on an idle 8-core
+machine in the last three runs, over the plan's 20 minutes), at the corner named. The
 netlists are the extracted layouts of bv_igen, bv_su_igen and bv_core (capacitance only) and the
 schematics of bv_preg, bv_su_preg, bv_buf and bv_in (junction areas, estimated wire loads);
 signoff's own table calls such a mix "schematic". That run ends in SIGNOFF OPEN: every row of the

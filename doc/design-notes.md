@@ -286,7 +286,9 @@ of the CPU, but on the slowest sample at ss it reads VREG 2.7 mV higher and VOUT
 than at 15 ms (op tables of the first clean-clone run of this landing), against the few
 millivolts that the worst sample of vreg_margin_mc keeps, so op stays at 15 ms and the budget
 stays pending. The clean-clone run of the restart landing, with bench restart (six runs of a
-63 ms transient) and the model's ramp-down deck added, took 22.1 and 22.0 minutes.
+63 ms transient) and the model's ramp-down deck added, took 22.1 and 22.0 minutes. A third run,
+after a change to the README and datasheet's words alone, took 26.4 minutes with the same figures;
+why it took longer is not found.
 
 ## Failures and fixes
 
