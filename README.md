@@ -48,8 +48,9 @@ so it holds a large margin; the design notes give the mechanism ("Power-down").
 ## Results
 
 Every figure below is from the run `signoff run signoff/baivolt.toml` that `make test` made on a
-clean clone of the present netlists (CI's command, `bash .ci/run`, 22.0, 22.1 and 26.4 minutes on an idle 8-core
-machine in the last three runs, over the plan's 20 minutes), at the corner named. The
+clean clone of the present netlists (CI's command, `bash .ci/run`, on an idle 8-core machine 22.0 and 22.1 minutes in
+the two runs of the restart landing and 26.4 in the run of the supply-loss wording, over the
+plan's 20 minutes), at the corner named. The
 netlists are the extracted layouts of bv_igen, bv_su_igen and bv_core (capacitance only) and the
 schematics of bv_preg, bv_su_preg, bv_buf and bv_in (junction areas, estimated wire loads);
 signoff's own table calls such a mix "schematic". That run ends in SIGNOFF OPEN: every row of the
@@ -121,7 +122,8 @@ follower's offset included. The generator's current is read at its six unit sink
 VDD ramp with VDDD at 0 is the start-up bench itself: PD sits at 0 V there, which is what an
 unpowered driver leaves, and a keeper in bv_in holds PD low if the pin floats. The wake-up is
 counted from the start of PD's fall, so the 1 ms edge counts whole. Against the plan's target of 1 ms to
-within 1 %, every start-up, restart and wake-up above is 1.9 to 3.7 times too slow: the overshoot's tail,
+within 1 %, every start-up, restart and wake-up above is 1.9 to 3.7 times too slow at the corners
+and 4.2 times in wake_mc's slowest sample: the overshoot's tail,
 the generator's current decaying from twice its level, is the whole of that time (design
 notes, "Start-up without overshoot"). The peaks are read against the mean of the window's
 last 1 ms: the generator's current at the follower's two bias sinks, VREG, and VOUT in percent
